@@ -1,0 +1,24 @@
+pseudores resistance and dc error of the input node
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreset rst 0 0
+vout vout 0 1.0
+
+* input node left to the block, as in the amplifier
+xdut vout vin rst vdd vss pseudores
+
+* input node forced for the resistance
+vforce vforced 0 1.0
+xforced vout vforced rst vdd vss pseudores
+
+.control
+set num_threads=1
+dc vout 0.99 1.01 0.01
+let iforced = i(vforce)
+let r_gohm = 0.02 / (iforced[2] - iforced[0]) / 1e9
+let dc_error_mv = 1000 * (v(vin)[1] - v(vout)[1])
+echo "r_gohm = $&r_gohm"
+echo "dc_error_mv = $&dc_error_mv"
+.endc
+.end

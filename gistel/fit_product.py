@@ -1,0 +1,74 @@
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from gistel import trim, trim_bench
+
+CORNER = {"process": "tt", "temp": 27, "vdd": 1.8}
+SOURCE = "schematic"
+
+
+def leaf_netlists(root):
+    """Netlists under build/xschem that define a subcircuit. Others (a top-level example) are skipped."""
+    found, skipped = [], []
+    for path in sorted((root / "build" / "xschem").glob("*.spice")):
+        (found if re.search(r"(?im)^\.subckt\s", path.read_text()) else skipped).append(path)
+    for path in skipped:
+        print(f"note: {path} defines no subcircuit and is left out", file=sys.stderr)
+    if not found:
+        raise trim_bench.BenchError(f"no leaf netlists in {root / 'build' / 'xschem'}; build them first")
+    return found
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gistel.fit_product",
+                                     description="Fits the rise-time-bandwidth product at tt, 27 C, 1.8 V and the mid code.")
+    parser.add_argument("--dir", default="build/rtbw", help="run folder for the decks and logs")
+    parser.add_argument("--output", default="gistel/rtbw.json")
+    options = parser.parse_args(arguments)
+
+    root = Path.cwd().resolve()
+    folder = (root / options.dir).resolve()
+    output = root / options.output
+    try:
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise trim_bench.BenchError("$PDK_ROOT is not set")
+        library = Path(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+        if not library.exists():
+            raise trim_bench.BenchError(f"{library} is missing")
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n')
+        netlists = [header, *leaf_netlists(root), trim_bench.top_level(root)]
+        includes = [f'.include "{path}"' for path in netlists]
+
+        code = trim_bench.MID_CODE
+        [(_, rise)] = trim_bench.rise_times(includes, [code], folder)
+        f3db = trim_bench.corner_bandwidth(includes, code, folder)
+        product = trim.product(f3db, rise)
+    except (trim_bench.BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "product": round(product, 6),
+        "f3db_hz": round(f3db, 1),
+        "rise_time_s": float(f"{rise:.6e}"),
+        "code": code,
+        "corner": CORNER,
+        "source": SOURCE,
+        "generated_by": "gistel/fit_product.py",
+    }
+    output.write_text(json.dumps(figures, indent=2) + "\n")
+    print(f"product = {product:.5f}")
+    print(f"f3db_mhz = {f3db / 1e6:.5f}")
+    print(f"rise_ns = {rise * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

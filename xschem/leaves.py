@@ -1,0 +1,143 @@
+from draw import Cell, Mos
+
+N = "nfet_01v8"
+NL = "nfet_01v8_lvt"
+PL = "pfet_01v8_lvt"
+
+SUPPLIES = [("vdd", "inout"), ("vss", "inout")]
+
+# bias units, 2.5 uA each at the nominal code
+NMOS_UNIT = dict(model=N, w=2, l=4, nf=1)
+PMOS_UNIT = dict(model=PL, w=2, l=2, nf=1)
+# load unit, 2.5 uA, shared by the ota loads and the cmfb diodes
+LOAD_UNIT = dict(model=PL, w=20, l=2, nf=4)
+# pmos cascode unit, 2.5 uA
+CASCODE_UNIT = dict(model=PL, w=20, l=2, nf=4)
+# input unit, 2.5 uA, shared by the input pair and its replica
+INPUT_UNIT = dict(model=N, w=20, l=2, nf=4)
+# trim unit, 0.33 uA
+TRIM_UNIT = dict(model=N, w=1, l=4, nf=1)
+
+
+def units(name, count, unit, why, **terminals):
+    # the kit's models bin on total width, so every ratio is built from equal instances
+    return [Mos(f"{name}_{index}", why=why if index == 0 else "", **unit, **terminals) for index in range(count)]
+
+
+ota = Cell(
+    "ota",
+    ports=SUPPLIES + [("vip", "in"), ("vin", "in"), ("voutp", "out"), ("voutn", "out"),
+                      ("vcmfb", "in"), ("vtail", "in"), ("vcasn", "in"), ("vcasp", "in")],
+    devices=units("m1", 2, INPUT_UNIT, "input pair, 80 um2 for flicker, moderate inversion",
+                  d="xn", g="vip", s="tail", b="vss")
+    + units("m2", 2, INPUT_UNIT, "input pair", d="xp", g="vin", s="tail", b="vss")
+    + units("m0", 4, NMOS_UNIT, "tail, four bias units", d="tail", g="vtail", s="vss", b="vss")
+    + [
+        Mos("m3", N, d="voutn", g="vcasn", s="xn", b="vss", w=10, l=1, nf=2,
+            why="nmos cascode, weak inversion for the output low swing"),
+        Mos("m4", N, d="voutp", g="vcasn", s="xp", b="vss", w=10, l=1, nf=2, why="nmos cascode"),
+    ]
+    + units("m5", 2, CASCODE_UNIT, "pmos cascode, well at its source against body effect",
+            d="voutn", g="vcasp", s="yn", b="yn")
+    + units("m6", 2, CASCODE_UNIT, "pmos cascode", d="voutp", g="vcasp", s="yp", b="yp")
+    + units("m7", 2, LOAD_UNIT, "load, two cmfb diodes, vdsat 0.13 V at ss_hot",
+            d="yn", g="vcmfb", s="vdd", b="vdd")
+    + units("m8", 2, LOAD_UNIT, "load", d="yp", g="vcmfb", s="vdd", b="vdd"),
+)
+
+cmfb = Cell(
+    "cmfb",
+    ports=SUPPLIES + [("voutp", "in"), ("voutn", "in"), ("vocm", "in"), ("vtail", "in"), ("vcasp", "in"),
+                      ("vcmfb", "out")],
+    devices=[
+        Mos("m1", NL, d="sense", g="voutp", s="taila", b="vss", w=1, l=2, nf=1,
+            why="strong inversion, holds its gm at 0.2 V input"),
+        Mos("m2", NL, d="vcmfb", g="vocm", s="taila", b="vss", w=1, l=2, nf=1, why="reference side"),
+        Mos("m3", NL, d="sense", g="voutn", s="tailb", b="vss", w=1, l=2, nf=1, why="second pair"),
+        Mos("m4", NL, d="vcmfb", g="vocm", s="tailb", b="vss", w=1, l=2, nf=1, why="reference side"),
+        Mos("m5", d="taila", g="vtail", s="vss", b="vss", why="one bias unit", **NMOS_UNIT),
+        Mos("m6", d="tailb", g="vtail", s="vss", b="vss", why="one bias unit", **NMOS_UNIT),
+        Mos("m7", d="ycmfb", g="vcmfb", s="vdd", b="vdd", why="diode shared with the ota loads", **LOAD_UNIT),
+        Mos("m9", d="vcmfb", g="vcasp", s="ycmfb", b="ycmfb",
+            why="cascode, gives the diode the load's own vds", **CASCODE_UNIT),
+        Mos("m8", d="ysense", g="sense", s="vdd", b="vdd", why="balancing diode", **LOAD_UNIT),
+        Mos("m10", d="sense", g="vcasp", s="ysense", b="ysense", why="balancing cascode", **CASCODE_UNIT),
+    ],
+)
+
+biasgen = Cell(
+    "biasgen",
+    ports=SUPPLIES + [("im", "in"), ("vocm", "in"), ("vtail", "out"), ("vcasn", "out"), ("vcasp", "out")],
+    devices=units("m0", 4, PMOS_UNIT, "master diode, four units", d="im", g="im", s="vdd", b="vdd")
+    + [
+        Mos("m1", d="vtail", g="im", s="vdd", b="vdd", why="one unit", **PMOS_UNIT),
+        Mos("m2", d="vtail", g="vtail", s="vss", b="vss", why="tail density reference", **NMOS_UNIT),
+        Mos("m3", d="vcasn", g="im", s="vdd", b="vdd", why="one unit", **PMOS_UNIT),
+        Mos("m4", N, d="vcasn", g="vcasn", s="replica", b="vss", w=1.5, l=4, nf=1,
+            why="cascode diode, vgs of the cascode plus input vdsat plus margin"),
+        Mos("m5", d="vdd", g="vocm", s="replica", b="vss", why="input device replica at vocm", **INPUT_UNIT),
+    ]
+    + units("m6", 2, NMOS_UNIT, "replica tail, two units", d="replica", g="vtail", s="vss", b="vss")
+    + [
+        Mos("m7", d="vcasp", g="vtail", s="vss", b="vss", why="one unit", **NMOS_UNIT),
+        Mos("m8", PL, d="vcasp", g="vcasp", s="vdd", b="vdd", w=2, l=2, nf=1,
+            why="pmos cascode diode, load vdsat plus margin"),
+    ],
+)
+
+
+def leg(bit):
+    node, gate, inverse = f"n{bit}", f"g{bit}", f"trimb{bit}"
+    count = 2 ** bit
+    return units(f"mb{bit}", count, TRIM_UNIT, f"{count} trim units", d=node, g="iref", s="vss", b="vss") + [
+        Mos(f"mc{bit}", N, d="im", g=gate, s=node, b="vss", w=2 * count, l=0.5, nf=count,
+            why="cascode, switched at its gate"),
+        Mos(f"ms{bit}", N, d="vcasm", g=f"trim{bit}", s=gate, b="vss", w=0.42, l=0.15, nf=1,
+            why="passes the cascode bias"),
+        Mos(f"mz{bit}", N, d=gate, g=inverse, s="vss", b="vss", w=0.42, l=0.15, nf=1,
+            why="grounds the cascode gate"),
+        Mos(f"mip{bit}", PL, d=inverse, g=f"trim{bit}", s="vdd", b="vdd", w=0.84, l=0.35, nf=1,
+            why="code inverter"),
+        Mos(f"min{bit}", N, d=inverse, g=f"trim{bit}", s="vss", b="vss", w=0.42, l=0.15, nf=1,
+            why="code inverter"),
+    ]
+
+
+trim_mirror = Cell(
+    "trim_mirror",
+    ports=SUPPLIES + [("iref", "in"), ("im", "out")] + [(f"trim{bit}", "in") for bit in range(4, -1, -1)],
+    devices=units("mr", 30, TRIM_UNIT, "reference, 30 units of 0.33 uA", d="iref", g="iref", s="vss", b="vss")
+    + units("mbf", 18, TRIM_UNIT, "fixed leg, 18 units", d="fixed", g="iref", s="vss", b="vss")
+    + [
+        Mos("mcf", N, d="im", g="vcasm", s="fixed", b="vss", w=36, l=0.5, nf=18, why="fixed leg cascode"),
+    ]
+    + units("mk", 3, TRIM_UNIT, "uncascoded copy of iref, so the cascode bias never waits for im",
+            d="copy", g="iref", s="vss", b="vss")
+    + [
+        Mos("mpk", d="copy", g="copy", s="vdd", b="vdd", why="copy mirror", **PMOS_UNIT),
+        Mos("mpc", d="vcasm", g="copy", s="vdd", b="vdd", why="copy mirror", **PMOS_UNIT),
+        Mos("mcd", N, d="vcasm", g="vcasm", s="vss", b="vss", w=0.5, l=4, nf=1,
+            why="cascode diode, vth plus two vdsat plus margin"),
+    ]
+    + [device for bit in range(5) for device in leg(bit)],
+)
+
+pseudores = Cell(
+    "pseudores",
+    ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vdd", "inout"), ("vss", "inout")],
+    devices=[
+        Mos("m1", PL, d="vout", g="w1", s="w1", b="w1", w=0.42, l=10, nf=1, why="section 1"),
+        Mos("m2", PL, d="s1", g="w1", s="w1", b="w1", w=0.42, l=10, nf=1, why="section 1"),
+        Mos("m3", PL, d="s1", g="w2", s="w2", b="w2", w=0.42, l=10, nf=1, why="section 2"),
+        Mos("m4", PL, d="s2", g="w2", s="w2", b="w2", w=0.42, l=10, nf=1, why="section 2"),
+        Mos("m5", PL, d="s2", g="w3", s="w3", b="w3", w=0.42, l=10, nf=1, why="section 3"),
+        Mos("m6", PL, d="s3", g="w3", s="w3", b="w3", w=0.42, l=10, nf=1, why="section 3"),
+        Mos("m7", PL, d="s3", g="w4", s="w4", b="w4", w=0.42, l=10, nf=1, why="section 4"),
+        Mos("m8", PL, d="vin", g="w4", s="w4", b="w4", w=0.42, l=10, nf=1, why="section 4"),
+        Mos("mr", PL, d="vin", g="rstb", s="vout", b="vout", w=0.42, l=0.35, nf=1, why="reset switch"),
+        Mos("mip", PL, d="rstb", g="rst", s="vdd", b="vdd", w=0.84, l=0.35, nf=1, why="reset inverter"),
+        Mos("min", N, d="rstb", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
+    ],
+)
+
+CELLS = [ota, biasgen, trim_mirror, cmfb, pseudores]
