@@ -17,7 +17,8 @@ set num_threads=1
 dc vout 0.99 1.01 0.01
 let iforced = i(vforce)
 let r_gohm = 0.02 / (iforced[2] - iforced[0]) / 1e9
-let dc_error_mv = 1000 * (v(vin)[1] - v(vout)[1])
+* magnitude to the nearest microvolt, so a limit sees neither a sign nor a bare 1e-7
+let dc_error_mv = floor(1e6 * abs(v(vin)[1] - v(vout)[1]) + 0.5) / 1000
 echo "r_gohm = $&r_gohm"
 echo "dc_error_mv = $&dc_error_mv"
 .endc

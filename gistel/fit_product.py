@@ -12,15 +12,11 @@ SOURCE = "schematic"
 
 
 def leaf_netlists(root):
-    """Netlists under build/xschem that define a subcircuit. Others (a top-level example) are skipped."""
-    found, skipped = [], []
-    for path in sorted((root / "build" / "xschem").glob("*.spice")):
-        (found if re.search(r"(?im)^\.subckt\s", path.read_text()) else skipped).append(path)
-    for path in skipped:
-        print(f"note: {path} defines no subcircuit and is left out", file=sys.stderr)
-    if not found:
-        raise trim_bench.BenchError(f"no leaf netlists in {root / 'build' / 'xschem'}; build them first")
-    return found
+    """The leaf subcircuits as the Makefile gathers them from the xschem netlists."""
+    path = root / "build" / "cells.spice"
+    if not path.exists() or not re.search(r"(?im)^\.subckt\s", path.read_text()):
+        raise trim_bench.BenchError(f"{path} holds no subcircuit; run make first")
+    return [path]
 
 
 def main(arguments=None):
@@ -42,7 +38,9 @@ def main(arguments=None):
             raise trim_bench.BenchError(f"{library} is missing")
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n')
+        well = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics", "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice")
+        header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n'
+                          f'.include "{root / "spice" / "well_diode.spice"}"\n.include "{well}"\n')
         netlists = [header, *leaf_netlists(root), trim_bench.top_level(root)]
         includes = [f'.include "{path}"' for path in netlists]
 

@@ -1,4 +1,4 @@
-from draw import Cell, Mos
+from draw import Cell, Diode, Mos
 
 N = "nfet_01v8"
 NL = "nfet_01v8_lvt"
@@ -122,21 +122,32 @@ trim_mirror = Cell(
     + [device for bit in range(5) for device in leg(bit)],
 )
 
+def section(index):
+    # back-to-back pair, gate and source on the middle node, every well on vout so that no
+    # well leakage has to reach vin through the stack
+    middle = f"mid{index}"
+    left = "vout" if index == 1 else f"link{index - 1}"
+    right = "vin" if index == 8 else f"link{index}"
+    return [
+        Mos(f"m{2 * index - 1}", PL, d=left, g=middle, s=middle, b="vout", w=0.42, l=10, nf=1,
+            why="minimum width, 10 um long, eight sections over 1 gohm at ff_hot" if index == 1 else ""),
+        Mos(f"m{2 * index}", PL, d=right, g=middle, s=middle, b="vout", w=0.42, l=10, nf=1,
+            why="twin of its section for symmetry" if index == 1 else ""),
+    ]
+
+
 pseudores = Cell(
     "pseudores",
     ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vdd", "inout"), ("vss", "inout")],
-    devices=[
-        Mos("m1", PL, d="vout", g="w1", s="w1", b="w1", w=0.42, l=10, nf=1, why="section 1"),
-        Mos("m2", PL, d="s1", g="w1", s="w1", b="w1", w=0.42, l=10, nf=1, why="section 1"),
-        Mos("m3", PL, d="s1", g="w2", s="w2", b="w2", w=0.42, l=10, nf=1, why="section 2"),
-        Mos("m4", PL, d="s2", g="w2", s="w2", b="w2", w=0.42, l=10, nf=1, why="section 2"),
-        Mos("m5", PL, d="s2", g="w3", s="w3", b="w3", w=0.42, l=10, nf=1, why="section 3"),
-        Mos("m6", PL, d="s3", g="w3", s="w3", b="w3", w=0.42, l=10, nf=1, why="section 3"),
-        Mos("m7", PL, d="s3", g="w4", s="w4", b="w4", w=0.42, l=10, nf=1, why="section 4"),
-        Mos("m8", PL, d="vin", g="w4", s="w4", b="w4", w=0.42, l=10, nf=1, why="section 4"),
-        Mos("mr", PL, d="vin", g="rstb", s="vout", b="vout", w=0.42, l=0.35, nf=1, why="reset switch"),
-        Mos("mip", PL, d="rstb", g="rst", s="vdd", b="vdd", w=0.84, l=0.35, nf=1, why="reset inverter"),
-        Mos("min", N, d="rstb", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
+    devices=[device for index in range(1, 9) for device in section(index)] + [
+        Mos("mreset", PL, d="vin", g="rst_b", s="vout", b="vout", w=0.42, l=0.35, nf=1,
+            why="shortest lvt, 34 kohm on at ss_cold, 0.2 fC dumped at release"),
+        Mos("minvp", PL, d="rst_b", g="rst", s="vdd", b="vdd", w=0.42, l=0.35, nf=1, why="reset inverter"),
+        Mos("minvn", N, d="rst_b", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
+        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vout", area=163, pj=58,
+              why="shared well of stack and reset switch, 21.2 x 7.7 um"),
+        Diode("dwellinv", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd", area=1.9, pj=5.5,
+              why="inverter well"),
     ],
 )
 
