@@ -2,7 +2,7 @@ CELLS := ota biasgen trim_mirror cmfb pseudores
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics check-schematics test signoff gain rtbw clean
+.PHONY: all netlists schematics check-schematics test signoff check gain rtbw clean
 
 all: build/cells.spice
 
@@ -26,6 +26,13 @@ test: build/cells.spice
 
 signoff: build/cells.spice
 	signoff run signoff/gistel.toml
+
+# the project's test command: unit tests, the open list, then the sign-off verdict as the last line
+check: check-schematics build/cells.spice
+	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 gain: build/cells.spice
 	signoff sim signoff/gistel.toml top --corner tt
