@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from gistel import loop
-from gistel.trim_bench import BenchError, code_parameters, environment, fixture, run_ngspice, top_level
+from gistel.trim_bench import BenchError, code_parameters, fixture, run_ngspice, signoff_files, top_level
 
 CODES = (0, 12, 31)
 # injections per side: (voltage p, voltage n, current p, current n)
@@ -84,13 +84,7 @@ def loop_gain(folder, code, mode):
 def main():
     root = Path.cwd().resolve()
     try:
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        for path in (header, netlist):
-            if not path.exists():
-                raise BenchError(f"{path} is missing")
-        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, folder = signoff_files()
         includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{probed_top(root, folder)}"']
 
         margins = {"dm": [], "cm": []}

@@ -181,16 +181,22 @@ def environment(name):
     return value
 
 
+def signoff_files():
+    """The corner's model header, the leaf netlist and the run folder that signoff hands a command bench."""
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    for path in (header, netlist):
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
 def main():
     root = Path.cwd().resolve()
     try:
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        for path in (header, netlist):
-            if not path.exists():
-                raise BenchError(f"{path} is missing")
-        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, folder = signoff_files()
         includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{top_level(root)}"']
         product = read_product(root)
 

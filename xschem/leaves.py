@@ -55,14 +55,15 @@ cmfb = Cell(
         Mos("m2", NL, d="vcmfb", g="vocm", s="taila", b="vss", w=1, l=2, nf=1, why="reference side"),
         Mos("m3", NL, d="sense", g="voutn", s="tailb", b="vss", w=1, l=2, nf=1, why="second pair"),
         Mos("m4", NL, d="vcmfb", g="vocm", s="tailb", b="vss", w=1, l=2, nf=1, why="reference side"),
-        Mos("m5", d="taila", g="vtail", s="vss", b="vss", why="one bias unit", **NMOS_UNIT),
-        Mos("m6", d="tailb", g="vtail", s="vss", b="vss", why="one bias unit", **NMOS_UNIT),
-        Mos("m7", d="ycmfb", g="vcmfb", s="vdd", b="vdd", why="diode shared with the ota loads", **LOAD_UNIT),
-        Mos("m9", d="vcmfb", g="vcasp", s="ycmfb", b="ycmfb",
-            why="cascode, gives the diode the load's own vds", **CASCODE_UNIT),
-        Mos("m8", d="ysense", g="sense", s="vdd", b="vdd", why="balancing diode", **LOAD_UNIT),
-        Mos("m10", d="sense", g="vcasp", s="ysense", b="ysense", why="balancing cascode", **CASCODE_UNIT),
-    ],
+    ]
+    + units("m5", 2, NMOS_UNIT, "two bias units", d="taila", g="vtail", s="vss", b="vss")
+    + units("m6", 2, NMOS_UNIT, "two bias units", d="tailb", g="vtail", s="vss", b="vss")
+    + units("m7", 2, LOAD_UNIT, "diode, one load in two, pole of vcmfb above the loop crossover",
+            d="ycmfb", g="vcmfb", s="vdd", b="vdd")
+    + units("m9", 2, CASCODE_UNIT, "cascode, gives the diode the load's own vds",
+            d="vcmfb", g="vcasp", s="ycmfb", b="ycmfb")
+    + units("m8", 2, LOAD_UNIT, "balancing diode", d="ysense", g="sense", s="vdd", b="vdd")
+    + units("m10", 2, CASCODE_UNIT, "balancing cascode", d="sense", g="vcasp", s="ysense", b="ysense"),
 )
 
 biasgen = Cell(
