@@ -50,4 +50,21 @@ ngspice's control-mode ``meas`` does not take ``par()`` expressions, so the ``op
 Gain at ff_hot
 --------------
 
-The gain at 10 kHz is 18.86 dB at ff_hot against 19.7 dB, while the high-pass corner is 746 Hz. With the stack's wells on the output, the gate and junction capacitance of every section couples the stack's inner nodes to the output, and at ff_hot, where the stack is near 1 Gohm, this adds to Cf at 10 kHz. Two runs of ``ac`` at ff_hot on a copy of the design separate the cause (attempt 1): sections of 0.42/20 with the wells on the output gave 18.99 dB, and the first stack, with each well on its own middle node and no well diodes, gave 19.93 dB. The middle-node wells bring back the input error of the previous entry, so neither is taken yet and the row stays open.
+The gain at 10 kHz is 18.86 dB at ff_hot against 19.7 dB, while the high-pass corner is 746 Hz. An AC run of one pseudo-resistor at ff_hot, with the output driven and the input held, shows why: at 10 kHz it passes 1.74 nS in parallel with 23.5 fF from output to input. With the stack's wells on the output, the gate-to-bulk and junction capacitance of every section couples its inner nodes to the output. Where the stack is near 1 Gohm, the section next to the input hands that signal on, so about 12 % is added to Cf.
+
+Attempts so far, each a run of ``ac`` at ff_hot on a copy of the design:
+
+1. Sections of 0.42/20 with the wells on the output gave 18.99 dB. The first stack, with each well on its own middle node and no well diodes, gave 19.93 dB, which confirms the cause. The middle-node wells bring back the input error of the previous entry.
+2. The two devices of each section were put in two wells, one on the half's own output and one on the other output, so that the coupling cancels for the differential signal. The gain at ff_hot came to 20.15 dB and the THD at ss_hot to -60.6 dB. The idea fails at DC: the junctions and GMIN of the second well tie the stack to the other output more strongly than the stack ties the input to its own output, so the differential DC loop turned positive. In the ``op`` mismatch run at tt the output offset reached 1.9 V. At 125 C the real junction leakage would do the same.
+
+The row stays open. A T-network, or a well held at a buffered copy of the output common mode, are the next candidates.
+
+Distortion at ss_hot
+--------------------
+
+THD at ss_hot is -51.9 dB against -55 dB. A ``thd`` run at ss_hot with the stack's wells on their middle nodes gave -59.7 dB, so the pseudo-resistor's junctions on the input, forward-biased into the output's well on the negative half-cycle, cost about 8 dB there. The remaining -60 dB comes from the OTA's own stacks at 1.62 V and 125 C. The row stays open with the gain row, because the same choice of well sets both.
+
+Common-mode phase margin at ff_hot
+----------------------------------
+
+The common-mode loop had 47.5 deg of margin at ff_hot (code 31) against 55 deg. The pole of ``vcmfb``, set by the diode's gm and the gates of four load units, falls at 125 C, where the diode's weak-inversion gm drops. Each CMFB pair now has two bias units and each diode two load units, so the mirror into the loads is 1:1 instead of 1:2. The diode's gm doubles, the loop's crossover falls by about 0.7, and the margin at ff_hot is 65.7 deg. The supply current at code 31 rose from 56.8 to 64.1 uA.
