@@ -50,20 +50,23 @@ Every figure below comes from the schematic (transistor level, junction areas an
 | figure | bench | limit | tt | worst corner |
 | --- | --- | --- | --- | --- |
 | gain from power-up, 10 kHz | top | 20.0 +/- 0.3 dB | 19.93 dB | 18.85 dB (ff_hot), open |
-| start-up | top | at most 1000 us | 11.8 us | 13.4 us (ss_hot) |
-| gain at 10 kHz | ac | 20.0 +/- 0.3 dB | 19.94 dB | 18.86 dB (ff_hot), open |
-| output common-mode error, 30 mismatch samples | op | at most 50 mV | 11.1 mV | 15.8 mV (ff_hot) |
-| OTA input against output common mode | op | at most 50 mV | 0.001 mV | 0.105 mV (ff_hot) |
-| supply current at code 31 | op | at most 120 uA | 56.8 uA | |
-| output offset, 3 sigma of 30 samples | op | reported | 2.9 mV | 3.1 mV (ss_hot) |
-| trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | 0.990 MHz (code 10) | 0.988 MHz (ss, code 11) |
-| bandwidth with the code held | trim | 0.6 to 1.6 MHz | 0.990 MHz | 0.794 MHz (ss_hot) |
+| start-up | top | at most 1000 us | 11.9 us | 13.5 us (ss_hot) |
+| gain at 10 kHz | ac | 20.0 +/- 0.3 dB | 19.93 dB | 18.86 dB (ff_hot), open |
+| output common-mode error, 30 mismatch samples | op | at most 50 mV | 12.8 mV | 18.6 mV (ff_hot) |
+| OTA input against output common mode (project row) | op | at most 50 mV | 0.0001 mV | 0.106 mV (ff_hot) |
+| supply current at code 31 | op | at most 120 uA | 64.1 uA | |
+| output offset, 3 sigma of 30 samples | op | reported | 2.95 mV | |
+| trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | 0.994 MHz (code 11) | 0.988 MHz (ss, code 11) |
+| bandwidth with the code held | trim | 0.6 to 1.6 MHz | 0.994 MHz | 0.794 MHz (ss_hot) |
 | differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | 89.8 deg | 89.1 deg (ff_hot) |
-| common-mode phase margin, codes 0, 12, 31 | stb | at least 55 deg | 60.8 deg | 47.5 deg (ff_hot), open |
-| THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | -74.0 dB | -51.9 dB (ss_hot), open |
+| common-mode phase margin, codes 0, 12, 31 | stb | at least 55 deg | 75.9 deg | 65.7 deg (ff_hot) |
+| THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | -73.9 dB | -51.4 dB (ss_hot), open |
 | input noise, 1 kHz to 1 MHz | noise | at most 80 uV | 35.5 uV | 50.6 uV (ff_hot) |
+| pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | 213 Gohm | 1.13 Gohm (ff_hot) |
 
-Every row is met at tt. Four rows miss at a hot corner and stay on the open list, `signoff/pending`, with the parts of the design not built yet (the drawn core, the Verilog-A model, the trim register and its flow). At ff_hot the pseudo-resistor's capacitance to its output well couples the OTA input to the output at 10 kHz, which costs 1.1 dB of gain, and the common-mode loop loses its margin. At ss_hot the distortion rises to -51.9 dB.
+Every row is met at tt. Three rows miss at a hot corner and stay on the open list, `signoff/pending`, with the parts of the design not built yet (the drawn core, the Verilog-A model, the trim register and its flow). At ff_hot the pseudo-resistor's capacitance to its output well couples the OTA input to the output at 10 kHz, which costs 1.1 dB of gain. At ss_hot its input-side junctions, forward-biased on the negative half-cycle, raise the distortion to -51.4 dB. `doc/failures.rst` records the attempts.
+
+Two benches print figures that no row holds. `headroom` prints the least vds - vdsat of each stack's devices over a full-swing tone and needs `signoff sim signoff/gistel.toml headroom --schematic`. `startup` powers the circuit up from a 500 us supply ramp. The `pseudores` bench measures one pseudo-resistor alone for its project row.
 
 ## Use
 
@@ -79,4 +82,4 @@ The tests, as CI runs them: the unit tests, the open list, then the sign-off of 
 
 ## Trim
 
-`gistel/trim.py` is the production procedure. At 27 C and 1.8 V a 10 mV differential step is applied at each of the 32 codes, the 10 to 90 % rise time of the differential output is measured, and each rise time is converted to a bandwidth by a rise-time-bandwidth product. The code whose estimate is nearest 1.000 MHz is chosen, and a tie goes to the lower code. The product (0.349) is fitted at code 16 from the typical AC and step responses by `make rtbw`, which writes `gistel/rtbw.json`. It comes from the schematic until the core is drawn.
+`gistel/trim.py` is the production procedure. At 27 C and 1.8 V a 10 mV differential step is applied at each of the 32 codes, the 10 to 90 % rise time of the differential output is measured, and each rise time is converted to a bandwidth by a rise-time-bandwidth product. The code whose estimate is nearest 1.000 MHz is chosen, and a tie goes to the lower code. The product (0.3487) is fitted at code 16 from the typical AC and step responses by `make rtbw`, which writes `gistel/rtbw.json`. It comes from the schematic until the core is drawn.
