@@ -1,4 +1,5 @@
 * gistel midband gain and bandwidth at the nominal code
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12
 

@@ -1,5 +1,3 @@
-.include ../spice/gistel.spice
-
 xdut inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 rst vdd 0 gistel
 
 * source impedance and load

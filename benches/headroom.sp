@@ -1,5 +1,6 @@
 * gistel headroom: least vds - vdsat of each stack's devices over a full-swing tone
 * device parameters need 'signoff sim signoff/gistel.toml headroom --schematic'
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12
 

@@ -1,4 +1,5 @@
 * gistel output noise over 1 kHz to 1 MHz, referred to the input by the midband gain
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12
 

@@ -1,4 +1,5 @@
 * gistel quiescent point, offset and supply current
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12
 

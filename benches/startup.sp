@@ -1,4 +1,5 @@
 * gistel start-up from a slow supply ramp, input at rest
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12 ramp=500u release=520u
 

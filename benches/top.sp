@@ -1,4 +1,5 @@
 * gistel from power-up: supply ramp, power-on reset, then a 10 kHz tone
+.include ../spice/gistel.spice
 .include fixture.inc
 .param code=12 ramp=20u release=40u tone=90u
 

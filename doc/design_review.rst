@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The NMOS stack runs out of headroom at the hot corners, which sends THD at ff_hot to -45 to -50 dB.
      - serious
      - The input pair runs in moderate inversion (gm/Id near 21 at tt) and the NMOS cascode in weak inversion.
-     - ``thd`` at ff_hot: -60.1 dB. ``headroom --schematic``: NMOS cascode 0.12 V above vdsat at ss_hot and ff_hot. Met.
+     - ``thd`` at ff_hot: -58.9 dB. ``headroom --schematic``: NMOS cascode 0.12 V above vdsat at ss_hot and ff_hot. Met.
    * - 5
      - The pseudo-resistor spreads by four to five decades, so a stack sized at tt puts the high-pass corner above 10 kHz at ff_hot.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The PMOS stack is tightest at ss_hot.
      - minor
      - Loads and cascodes sized for vdsat near 0.11 V, cascodes without body effect.
-     - ``thd`` at ss_hot: -51.4 dB, and -59.7 dB with the pseudo-resistor's wells moved off the output on a copy, so the pseudo-resistor (R1) costs most of it. ``headroom --schematic``: PMOS cascode 0.035 V above vdsat at ss_hot, 0.007 V at ff, 125 C, 1.62 V. Missed, and listed.
+     - ``thd`` at ss_hot: -51.2 dB, and -59.7 dB with the pseudo-resistor's wells moved off the output on a copy, so the pseudo-resistor (R1) costs most of it. ``headroom --schematic``: PMOS cascode 0.035 V above vdsat at ss_hot, 0.007 V at ff, 125 C, 1.62 V, where ``thd`` gives -47.0 dB. Missed, and listed.
    * - R1
      - Well leakage of a stack whose wells float on its middle nodes pulls the OTA input down at 125 C.
      - serious

@@ -18,7 +18,7 @@ The legs first took their gates from a net ``vref`` that nothing drove. xschem's
 Common-mode error from the load mirror
 --------------------------------------
 
-With a plain diode in the CMFB, the diode sat at 0.54 V while the OTA loads sat at 0.24 V, so the loads carried less than the mirror ratio and the CMFB had to unbalance its pairs. The output common mode sat 15 mV below ``vocm``. A cascode in series with each CMFB diode, biased from ``vcasp`` like the OTA's own cascodes, gives the diode the load's drain voltage. The error fell to 0.1 mV, and the worst of 30 mismatch samples is 11 to 16 mV.
+With a plain diode in the CMFB, the diode sat at 0.54 V while the OTA loads sat at 0.24 V, so the loads carried less than the mirror ratio and the CMFB had to unbalance its pairs. The output common mode sat 15 mV below ``vocm``. A cascode in series with each CMFB diode, biased from ``vcasp`` like the OTA's own cascodes, gives the diode the load's drain voltage. The error fell to 0.1 mV, and the worst of 30 mismatch samples was 11 to 16 mV over the corners (12.8 to 18.6 mV after the CMFB change below).
 
 PMOS cascode bias
 -----------------
@@ -35,7 +35,7 @@ Well leakage in the pseudo-resistor
 
 With every section's n-well tied to its own middle node, and the kit's n-well diode added for each well, the OTA input sat about 1 V below the output at 125 C (-988 mV at ss, -925 mV at ff), and 0.63 V below it at tt, 27 C from GMIN across the diodes alone. Each well leaks about 100 pA at 125 C, and all of it must reach the wells from the output through the stack. All the wells of a half now share one well tied to its output, which supplies the leakage directly, and the input error is under 0.01 mV at every corner.
 
-This choice costs linearity at the hot corners. On the negative half-cycle the p+ junctions on the input node are forward-biased into the output's well. A block run at ff, 125 C, 1.98 V (0.2 V peak across the stack at 20 kHz) gave a second harmonic of its current 27 dB below the current of Cf. The whole amplifier gives -51.9 dB THD at ss_hot, against -55 dB. The row stays open.
+This choice costs linearity at the hot corners. On the negative half-cycle the p+ junctions on the input node are forward-biased into the output's well. A block run at ff, 125 C, 1.98 V (0.2 V peak across the stack at 20 kHz) gave a second harmonic of its current 27 dB below the current of Cf. The whole amplifier gives -51.2 dB THD at ss_hot, against -55 dB. The row stays open.
 
 Kit diode outside the combined library
 --------------------------------------
@@ -62,9 +62,19 @@ The row stays open. A T-network, or a well held at a buffered copy of the output
 Distortion at ss_hot
 --------------------
 
-THD at ss_hot is -51.9 dB against -55 dB. A ``thd`` run at ss_hot with the stack's wells on their middle nodes gave -59.7 dB, so the pseudo-resistor's junctions on the input, forward-biased into the output's well on the negative half-cycle, cost about 8 dB there. The remaining -60 dB comes from the OTA's own stacks at 1.62 V and 125 C. The row stays open with the gain row, because the same choice of well sets both.
+THD at ss_hot is -51.2 dB against -55 dB. A ``thd`` run at ss_hot with the stack's wells on their middle nodes gave -59.7 dB (with the bench's earlier fixed input, 0.79 Vpp out), so the pseudo-resistor's junctions on the input, forward-biased into the output's well on the negative half-cycle, cost about 8 dB there. The remaining -60 dB comes from the OTA's own stacks at 1.62 V and 125 C. The row stays open with the gain row, because the same choice of well sets both.
 
 Common-mode phase margin at ff_hot
 ----------------------------------
 
 The common-mode loop had 47.5 deg of margin at ff_hot (code 31) against 55 deg. The pole of ``vcmfb``, set by the diode's gm and the gates of four load units, falls at 125 C, where the diode's weak-inversion gm drops. Each CMFB pair now has two bias units and each diode two load units, so the mirror into the loads is 1:1 instead of 1:2. The diode's gm doubles, the loop's crossover falls by about 0.7, and the margin at ff_hot is 65.7 deg. The supply current at code 31 rose from 56.8 to 64.1 uA.
+
+Distortion bench below full scale
+---------------------------------
+
+The ``thd`` bench first drove a fixed 40 mV differential input. Where the gain fell (ff_hot) the output reached only 0.74 Vpp, so the figure there was taken below the 0.8 Vpp of the row and read -60.1 dB. The bench now measures the gain at 20 kHz first and scales its input to it, and the output is 0.80 Vpp at tt and 0.82 Vpp at ff_hot, where it reads -58.9 dB.
+
+CMFB headroom at the hot corners
+--------------------------------
+
+The ``headroom`` bench (schematic, full-swing tone) shows two CMFB devices at or past the edge of saturation. The tail units sit 9 mV below vdsat at ss_hot, because each pair now carries two bias units through W/L = 1/2 devices. The diode's cascode is 0.12 V into triode at ff_hot, where the LVT diode's |Vgs| of about 0.4 V no longer covers the load's drain voltage and the cascode's vdsat. Neither breaks a row yet (common-mode error 18.6 mV, phase margin 65.7 deg at ff_hot), and neither is fixed. Wider pair devices would lift the tails at some cost in common-mode margin.

@@ -35,34 +35,28 @@ class BenchError(Exception):
     pass
 
 
-def bits(code):
+def checked(code):
     if code not in trim.CODES:
         raise BenchError(f"code {code} lies outside {trim.CODES.start} to {trim.CODES.stop - 1}")
-    return [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    return code
 
 
 def fixture(input_p, input_n, reset):
-    """Bench around the top level. The trim bits follow the parameters bit4 to bit0."""
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "vocm vocm 0 1.0",
-        "iref 0 iref 10u",
-        f"vinp sinp 0 {input_p}",
-        "rinp sinp inp 1k",
-        f"vinn sinn 0 {input_n}",
-        "rinn sinn inn 1k",
-        "cloadp outp 0 1p",
-        "cloadn outn 0 1p",
+    """The benches' own fixture around the top level, with this bench's inputs and reset."""
+    shared = Path(__file__).resolve().parents[1] / "benches" / "fixture.inc"
+    if not shared.exists():
+        raise BenchError(f"{shared} is missing")
+    return [
+        f'.include "{shared}"',
+        "vsupply vdd 0 {vdd}",
+        f"vsinp sinp 0 {input_p}",
+        f"vsinn sinn 0 {input_n}",
         f"vrst rst 0 {reset}",
     ]
-    lines += [f"vtrim{bit} trim{bit} 0 pwl(0 {{vdd*bit{bit}}} 1 {{vdd*bit{bit}}})" for bit in range(4, -1, -1)]
-    lines.append("xdut inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 rst vdd vss gistel")
-    return lines
 
 
 def code_parameters(code):
-    return ".param " + " ".join(f"bit{4 - index}={value}" for index, value in enumerate(bits(code)))
+    return f".param code={checked(code)}"
 
 
 def seconds(number):
@@ -82,7 +76,7 @@ def step_deck(includes, codes, folder):
     )
     lines += [".control", "set num_threads=1"]
     for code in codes:
-        lines += [f"alterparam bit{4 - index}={value}" for index, value in enumerate(bits(code))]
+        lines += [f"alterparam code={checked(code)}"]
         lines += ["reset", f"tran 5n {seconds(STOP)} 0 5n", f"wrdata {folder / step_file(code)} v(outp)-v(outn)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

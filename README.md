@@ -60,11 +60,11 @@ Every figure below comes from the schematic (transistor level, junction areas an
 | bandwidth with the code held | trim | 0.6 to 1.6 MHz | 0.994 MHz | 0.794 MHz (ss_hot) |
 | differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | 89.8 deg | 89.1 deg (ff_hot) |
 | common-mode phase margin, codes 0, 12, 31 | stb | at least 55 deg | 75.9 deg | 65.7 deg (ff_hot) |
-| THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | -73.9 dB | -51.4 dB (ss_hot), open |
+| THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | -73.8 dB | -51.2 dB (ss_hot), open |
 | input noise, 1 kHz to 1 MHz | noise | at most 80 uV | 35.5 uV | 50.6 uV (ff_hot) |
 | pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | 213 Gohm | 1.13 Gohm (ff_hot) |
 
-Every row is met at tt. Three rows miss at a hot corner and stay on the open list, `signoff/pending`, with the parts of the design not built yet (the drawn core, the Verilog-A model, the trim register and its flow). At ff_hot the pseudo-resistor's capacitance to its output well couples the OTA input to the output at 10 kHz, which costs 1.1 dB of gain. At ss_hot its input-side junctions, forward-biased on the negative half-cycle, raise the distortion to -51.4 dB. `doc/failures.rst` records the attempts.
+Every row is met at tt. Three rows miss at a hot corner and stay on the open list, `signoff/pending`, with the parts of the design not built yet (the drawn core, the Verilog-A model, the trim register and its flow). At ff_hot the pseudo-resistor's capacitance to its output well couples the OTA input to the output at 10 kHz, which costs 1.1 dB of gain. At ss_hot its input-side junctions, forward-biased on the negative half-cycle, raise the distortion to -51.2 dB. `doc/failures.rst` records the attempts.
 
 Two benches print figures that no row holds. `headroom` prints the least vds - vdsat of each stack's devices over a full-swing tone and needs `signoff sim signoff/gistel.toml headroom --schematic`. `startup` powers the circuit up from a 500 us supply ramp. The `pseudores` bench measures one pseudo-resistor alone for its project row.
 
