@@ -81,8 +81,10 @@ biasgen = Cell(
     + units("m6", 2, NMOS_UNIT, "replica tail, two units", d="replica", g="vtail", s="vss", b="vss")
     + [
         Mos("m7", d="vcasp", g="vtail", s="vss", b="vss", why="one unit", **NMOS_UNIT),
-        Mos("m8", PL, d="vcasp", g="vcasp", s="vdd", b="vdd", w=2, l=2, nf=1,
-            why="pmos cascode diode, load vdsat plus margin"),
+    ]
+    + [
+        Mos("m8", PL, d="vcasp", g="vcasp", s="vdd", b="vdd", w=2.8, l=2, nf=1,
+            why="pmos cascode diode, 1.4 bias units wide, splits the 0.42 V left at ff, 125 C, 1.62 V"),
     ],
 )
 
