@@ -1,16 +1,20 @@
-pseudores resistance and dc error of the input node
+pseudores resistance, feed resistance and dc error of the input node
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vreset rst 0 0
 vout vout 0 1.0
 
+* follower bias from one bias unit at the nominal current
+ibias vdd vtail 2.5u
+xunit vtail vtail vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * input node left to the block, as in the amplifier
-xdut vout vin rst vdd vss pseudores
+xdut vout vin rst vtail vdd vss pseudores
 
 * input node forced for the resistance
 vforce vforced 0 1.0
-xforced vout vforced rst vdd vss pseudores
+xforced vout vforced rst vtail vdd vss pseudores
 
 .control
 set num_threads=1

@@ -27,12 +27,12 @@ xcfp xp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcfn xn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback resistors and reset
-xrp outn xp rst vdd vss pseudores
-xrn outp xn rst vdd vss pseudores
+xrp outn xp rst vtail vdd vss pseudores
+xrn outp xn rst vtail vdd vss pseudores
 
 * amplifier and its bias
 xota vdd vss xp xn outp outn vcmfb vtail vcasn vcasp ota
-xcmfb vdd vss outp outn vocm vtail vcasp vcmfb cmfb
+xcmfb vdd vss outp outn vocm vtail vcmfb cmfb
 xbias vdd vss im vocm vtail vcasn vcasp biasgen
 xtrim vdd vss iref im trim4 trim3 trim2 trim1 trim0 trim_mirror
 

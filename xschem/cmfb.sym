@@ -8,16 +8,15 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -20 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=voutp dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=voutn dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vocm dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=vtail dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=vcasp dir=in}
 B 5 97.5 37.5 102.5 42.5 {name=vcmfb dir=out}
 L 7 100 0 80 0 {}
 T {vdd} 75 -5 0 1 0.15 0.15 {}
@@ -31,9 +30,7 @@ L 7 -100 40 -80 40 {}
 T {vocm} -75 35 0 0 0.15 0.15 {}
 L 7 -100 60 -80 60 {}
 T {vtail} -75 55 0 0 0.15 0.15 {}
-L 7 -100 80 -80 80 {}
-T {vcasp} -75 75 0 0 0.15 0.15 {}
 L 7 100 40 80 40 {}
 T {vcmfb} 75 35 0 1 0.15 0.15 {}
 T {@symname} -80 -45 0 0 0.25 0.25 {}
-T {@name} -80 105 0 0 0.2 0.2 {}
+T {@name} -80 85 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ SUPPLIES = [("vdd", "inout"), ("vss", "inout")]
 
 # bias units, 2.5 uA each at the nominal code
 NMOS_UNIT = dict(model=N, w=2, l=4, nf=1)
-PMOS_UNIT = dict(model=PL, w=2, l=2, nf=1)
+PMOS_UNIT = dict(model=PL, w=4, l=2, nf=1)
 # load unit, 2.5 uA, shared by the ota loads and the cmfb diodes
 LOAD_UNIT = dict(model=PL, w=20, l=2, nf=4)
 # pmos cascode unit, 2.5 uA
@@ -47,23 +47,19 @@ ota = Cell(
 
 cmfb = Cell(
     "cmfb",
-    ports=SUPPLIES + [("voutp", "in"), ("voutn", "in"), ("vocm", "in"), ("vtail", "in"), ("vcasp", "in"),
-                      ("vcmfb", "out")],
+    ports=SUPPLIES + [("voutp", "in"), ("voutn", "in"), ("vocm", "in"), ("vtail", "in"), ("vcmfb", "out")],
     devices=[
-        Mos("m1", NL, d="sense", g="voutp", s="taila", b="vss", w=1, l=2, nf=1,
-            why="strong inversion, holds its gm at 0.2 V input"),
-        Mos("m2", NL, d="vcmfb", g="vocm", s="taila", b="vss", w=1, l=2, nf=1, why="reference side"),
-        Mos("m3", NL, d="sense", g="voutn", s="tailb", b="vss", w=1, l=2, nf=1, why="second pair"),
-        Mos("m4", NL, d="vcmfb", g="vocm", s="tailb", b="vss", w=1, l=2, nf=1, why="reference side"),
+        Mos("m1", NL, d="sense", g="voutp", s="taila", b="vss", w=2, l=2, nf=1,
+            why="holds its gm at 0.2 V input, sized to lift the tails clear of vdsat at ss_hot"),
+        Mos("m2", NL, d="vcmfb", g="vocm", s="taila", b="vss", w=2, l=2, nf=1, why="reference side"),
+        Mos("m3", NL, d="sense", g="voutn", s="tailb", b="vss", w=2, l=2, nf=1, why="second pair"),
+        Mos("m4", NL, d="vcmfb", g="vocm", s="tailb", b="vss", w=2, l=2, nf=1, why="reference side"),
     ]
     + units("m5", 2, NMOS_UNIT, "two bias units", d="taila", g="vtail", s="vss", b="vss")
     + units("m6", 2, NMOS_UNIT, "two bias units", d="tailb", g="vtail", s="vss", b="vss")
-    + units("m7", 2, LOAD_UNIT, "diode, one load in two, pole of vcmfb above the loop crossover",
-            d="ycmfb", g="vcmfb", s="vdd", b="vdd")
-    + units("m9", 2, CASCODE_UNIT, "cascode, gives the diode the load's own vds",
-            d="vcmfb", g="vcasp", s="ycmfb", b="ycmfb")
-    + units("m8", 2, LOAD_UNIT, "balancing diode", d="ysense", g="sense", s="vdd", b="vdd")
-    + units("m10", 2, CASCODE_UNIT, "balancing cascode", d="sense", g="vcasp", s="ysense", b="ysense"),
+    + units("m7", 2, LOAD_UNIT, "diode, one load in two, pole of vcmfb above the loop crossover; uncascoded "
+            "because its vgs of 0.29 V at ff_hot leaves no room for a cascode", d="vcmfb", g="vcmfb", s="vdd", b="vdd")
+    + units("m8", 2, LOAD_UNIT, "balancing diode", d="sense", g="sense", s="vdd", b="vdd"),
 )
 
 biasgen = Cell(
@@ -125,30 +121,40 @@ trim_mirror = Cell(
     + [device for bit in range(5) for device in leg(bit)],
 )
 
-def section(index):
-    # back-to-back pair, gate and source on the middle node, every well on vout so that no
-    # well leakage has to reach vin through the stack
-    middle = f"mid{index}"
-    left = "vout" if index == 1 else f"link{index - 1}"
-    right = "vin" if index == 8 else f"link{index}"
-    return [
-        Mos(f"m{2 * index - 1}", PL, d=left, g=middle, s=middle, b="vout", w=0.42, l=10, nf=1,
-            why="minimum width, 10 um long, eight sections over 1 gohm at ff_hot" if index == 1 else ""),
-        Mos(f"m{2 * index}", PL, d=right, g=middle, s=middle, b="vout", w=0.42, l=10, nf=1,
-            why="twin of its section for symmetry" if index == 1 else ""),
-    ]
+P = "pfet_01v8"
 
-
+# the stack's output end is a feed section into a node held quiet by a capacitor, and the
+# stack proper runs from there to the input in its own well, so that no junction on the
+# input sees the output swing and every well's leakage is fed through a resistance that
+# the feed's gate bias keeps within 70 mohm to 5 gohm at every corner
 pseudores = Cell(
     "pseudores",
-    ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vdd", "inout"), ("vss", "inout")],
-    devices=[device for index in range(1, 9) for device in section(index)] + [
-        Mos("mreset", PL, d="vin", g="rst_b", s="vout", b="vout", w=0.42, l=0.35, nf=1,
-            why="shortest lvt, 34 kohm on at ss_cold, 0.2 fC dumped at release"),
+    ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vtail", "in"), ("vdd", "inout"), ("vss", "inout")],
+    devices=[
+        Mos("mfa", P, d="vout", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1,
+            why="feed, gate a follower's vgs below its source, 75 mohm at 125 C"),
+        Mos("mfb", P, d="quiet", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1, why="feed twin"),
+        Mos("mfollow", N, d="vdd", g="feed", s="gate", b="vss", w=2, l=1, nf=1,
+            why="follower, its vgs tracks the feed's threshold over process"),
+        Mos("msink", N, d="gate", g="vtail", s="vss", b="vss", w=1, l=20, nf=1, why="follower bias, about 0.2 uA"),
+        Mos("mhold", N, d="vss", g="quiet", s="vss", b="vss", w=8.5, l=8.5, nf=1,
+            why="0.6 pF, corner of the feed near 3 khz at 125 C"),
+        Mos("m1", P, d="quiet", g="mid1", s="mid1", b="quiet", w=0.42, l=1, nf=1,
+            why="stack, regular vt, 14 gohm a section at ff_hot"),
+        Mos("m2", P, d="link", g="mid1", s="mid1", b="quiet", w=0.42, l=1, nf=1, why="twin of its section"),
+        Mos("m3", P, d="link", g="mid2", s="mid2", b="quiet", w=0.42, l=1, nf=1, why=""),
+        Mos("m4", P, d="vin", g="mid2", s="mid2", b="quiet", w=0.42, l=1, nf=1, why=""),
+        Mos("mreset", PL, d="vin", g="rst_b", s="quiet", b="quiet", w=0.42, l=0.35, nf=1,
+            why="to the quiet node, not the output: off, an lvt at 125 C and 1.62 V leaks exponentially "
+            "in the output swing"),
+        Mos("mresetq", PL, d="quiet", g="rst_b", s="vout", b="quiet", w=0.42, l=0.35, nf=1,
+            why="resets the quiet node, which the feed alone brings up in milliseconds when cold"),
         Mos("minvp", PL, d="rst_b", g="rst", s="vdd", b="vdd", w=0.42, l=0.35, nf=1, why="reset inverter"),
         Mos("minvn", N, d="rst_b", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
-        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vout", area=163, pj=58,
-              why="shared well of stack and reset switch, 21.2 x 7.7 um"),
+        Diode("dwellquiet", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="quiet",
+              area=28, pj=22, why="well of the stack and reset switches, 4 x 7 um"),
+        Diode("dwellfeed", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="feed",
+              area=30, pj=26, why="well of the feed, 3 x 10 um"),
         Diode("dwellinv", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd", area=1.9, pj=5.5,
               why="inverter well"),
     ],
