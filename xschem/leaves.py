@@ -11,8 +11,8 @@ NMOS_UNIT = dict(model=N, w=2, l=4, nf=1)
 PMOS_UNIT = dict(model=PL, w=4, l=2, nf=1)
 # load unit, 2.5 uA, shared by the ota loads and the cmfb diodes
 LOAD_UNIT = dict(model=PL, w=20, l=2, nf=4)
-# pmos cascode unit, 2.5 uA
-CASCODE_UNIT = dict(model=PL, w=20, l=2, nf=4)
+# pmos cascode unit, 2.5 uA, long for the ota's dc gain at ss_hot, wide for its vdsat at 1.62 V
+CASCODE_UNIT = dict(model=PL, w=60, l=4, nf=4)
 # input unit, 2.5 uA, shared by the input pair and its replica
 INPUT_UNIT = dict(model=N, w=20, l=2, nf=4)
 # trim unit, 0.33 uA
@@ -33,13 +33,13 @@ ota = Cell(
     + units("m2", 2, INPUT_UNIT, "input pair", d="xp", g="vin", s="tail", b="vss")
     + units("m0", 4, NMOS_UNIT, "tail, four bias units", d="tail", g="vtail", s="vss", b="vss")
     + [
-        Mos("m3", N, d="voutn", g="vcasn", s="xn", b="vss", w=10, l=1, nf=2,
-            why="nmos cascode, weak inversion for the output low swing"),
-        Mos("m4", N, d="voutp", g="vcasn", s="xp", b="vss", w=10, l=1, nf=2, why="nmos cascode"),
+        Mos("m3", N, d="voutn", g="vcasn", s="xn", b="vss", w=20, l=2, nf=4,
+            why="nmos cascode, weak inversion for the output low swing, long for gain"),
+        Mos("m4", N, d="voutp", g="vcasn", s="xp", b="vss", w=20, l=2, nf=4, why="nmos cascode"),
     ]
-    + units("m5", 2, CASCODE_UNIT, "pmos cascode, well at its source against body effect",
-            d="voutn", g="vcasp", s="yn", b="yn")
-    + units("m6", 2, CASCODE_UNIT, "pmos cascode", d="voutp", g="vcasp", s="yp", b="yp")
+    + units("m5", 2, CASCODE_UNIT, "pmos cascode, well on vdd so that its gate-to-bulk capacitance stays off yn",
+            d="voutn", g="vcasp", s="yn", b="vdd")
+    + units("m6", 2, CASCODE_UNIT, "pmos cascode", d="voutp", g="vcasp", s="yp", b="vdd")
     + units("m7", 2, LOAD_UNIT, "load, two cmfb diodes, vdsat 0.13 V at ss_hot",
             d="yn", g="vcmfb", s="vdd", b="vdd")
     + units("m8", 2, LOAD_UNIT, "load", d="yp", g="vcmfb", s="vdd", b="vdd"),
@@ -57,8 +57,12 @@ cmfb = Cell(
     ]
     + units("m5", 2, NMOS_UNIT, "two bias units", d="taila", g="vtail", s="vss", b="vss")
     + units("m6", 2, NMOS_UNIT, "two bias units", d="tailb", g="vtail", s="vss", b="vss")
-    + units("m7", 2, LOAD_UNIT, "diode, one load in two, pole of vcmfb above the loop crossover; uncascoded "
+    + units("m7", 3, LOAD_UNIT, "diode, three load units, pole of vcmfb above the loop crossover; uncascoded "
             "because its vgs of 0.29 V at ff_hot leaves no room for a cascode", d="vcmfb", g="vcmfb", s="vdd", b="vdd")
+    + [
+        Mos("m9", d="vcmfb", g="vtail", s="vss", b="vss",
+            why="third diode unit's current, lowers the common-mode loop gain for its phase margin", **NMOS_UNIT),
+    ]
     + units("m8", 2, LOAD_UNIT, "balancing diode", d="sense", g="sense", s="vdd", b="vdd"),
 )
 
@@ -79,8 +83,8 @@ biasgen = Cell(
         Mos("m7", d="vcasp", g="vtail", s="vss", b="vss", why="one unit", **NMOS_UNIT),
     ]
     + [
-        Mos("m8", PL, d="vcasp", g="vcasp", s="vdd", b="vdd", w=2.8, l=2, nf=1,
-            why="pmos cascode diode, 1.4 bias units wide, splits the 0.42 V left at ff, 125 C, 1.62 V"),
+        Mos("m8", PL, d="vcasp", g="vcasp", s="vdd", b="vdd", w=6, l=4, nf=1,
+            why="pmos cascode diode, long like the cascode, splits the 0.42 V left at ff, 125 C, 1.62 V"),
     ],
 )
 
