@@ -1,10 +1,13 @@
 CELLS := ota biasgen trim_mirror cmfb pseudores
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := ota biasgen
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all netlists schematics check-schematics test signoff check gain rtbw clean
+.PHONY: all netlists layouts schematics check-schematics test signoff check gain rtbw clean
 
-all: build/cells.spice
+all: build/cells.spice $(LAYOUTS)
 
 schematics:
 	$(PYTHON) xschem/draw.py
@@ -17,6 +20,13 @@ $(NETLISTS) &: xschem/*.sch xschem/*.sym xschem/xschemrc xschem/netlist.sh
 
 netlists: $(NETLISTS)
 
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; exit 1)
+
+layouts: $(LAYOUTS)
+
 # leaf subcircuits with the top cell's .subckt restored, for decks run outside signoff
 build/cells.spice: $(NETLISTS)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
@@ -24,20 +34,20 @@ build/cells.spice: $(NETLISTS)
 test: build/cells.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/cells.spice
+signoff: build/cells.spice $(LAYOUTS)
 	signoff run signoff/gistel.toml
 
 # the project's test command: unit tests, the open list, then the sign-off verdict as the last line
-check: check-schematics build/cells.spice
+check: check-schematics build/cells.spice $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-gain: build/cells.spice
+gain: build/cells.spice $(LAYOUTS)
 	signoff sim signoff/gistel.toml top --corner tt
 
-rtbw: build/cells.spice
+rtbw: build/cells.spice $(LAYOUTS)
 	$(PYTHON) -m gistel.fit_product
 
 clean:

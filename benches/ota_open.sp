@@ -28,8 +28,9 @@ bservo vcmfb 0 v = 0.9 + 20*((v(voutp)+v(voutn))/2 - v(vocm))
 set num_threads=1
 save voutp voutn vip vin
 
-let worst = 1000
-foreach point -0.4 0 0.4
+* ngspice vectors stay in the plot that made them, so the gains are carried in variables
+set worst = 1000
+foreach point 0 -0.4 0.4
   alterparam swing = $point
   reset
   op
@@ -38,11 +39,17 @@ foreach point -0.4 0 0.4
   ac lin 1 1 1
   let gain = db(abs((v(voutp)-v(voutn))/(v(vip)-v(vin))))
   echo "gain $&gain dB"
-  if gain < worst
-    let worst = gain
+  if $point = 0
+    set rest = "$&gain"
+  else
+    if gain < $worst
+      set worst = "$&gain"
+    end
   end
 end
-let gain_db = worst
+let gain_db = $rest
 print gain_db
+let gain_swing_db = $worst
+print gain_swing_db
 .endc
 .end
