@@ -4,8 +4,10 @@ DRAWN := ota biasgen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+# the klayout module lives in the flow's own python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layouts schematics check-schematics test signoff check gain rtbw clean
+.PHONY: all netlists layouts pictures schematics check-schematics test signoff check gain rtbw clean
 
 all: build/cells.spice $(LAYOUTS)
 
@@ -26,6 +28,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || (echo "magic wrote no $@"; exit 1)
 
 layouts: $(LAYOUTS)
+
+# doc/*_layout.png, committed
+pictures: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/render.py $(DRAWN)
 
 # leaf subcircuits with the top cell's .subckt restored, for decks run outside signoff
 build/cells.spice: $(NETLISTS)
@@ -48,6 +54,7 @@ gain: build/cells.spice $(LAYOUTS)
 	signoff sim signoff/gistel.toml top --corner tt
 
 rtbw: build/cells.spice $(LAYOUTS)
+	signoff extract signoff/core.toml $(DRAWN)
 	$(PYTHON) -m gistel.fit_product
 
 clean:

@@ -8,15 +8,28 @@ from pathlib import Path
 from gistel import trim, trim_bench
 
 CORNER = {"process": "tt", "temp": 27, "vdd": 1.8}
-SOURCE = "schematic"
+DRAWN = ("ota", "biasgen")
+SOURCE = "extracted ota and biasgen (signoff extract, capacitance only), schematics of the other blocks"
 
 
-def leaf_netlists(root):
-    """The leaf subcircuits as the Makefile gathers them from the xschem netlists."""
+def leaf_netlists(root, folder):
+    """The drawn blocks from their extraction, the others from the xschem netlists that the Makefile gathers."""
     path = root / "build" / "cells.spice"
     if not path.exists() or not re.search(r"(?im)^\.subckt\s", path.read_text()):
         raise trim_bench.BenchError(f"{path} holds no subcircuit; run make first")
-    return [path]
+    text = path.read_text()
+    for cell in DRAWN:
+        block = re.compile(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n")
+        if len(block.findall(text)) != 1:
+            raise trim_bench.BenchError(f"{path} has no single subcircuit {cell}")
+        text = block.sub("", text)
+    drawn = [root / "build" / "extracted" / f"{cell}.spice" for cell in DRAWN]
+    for extracted in drawn:
+        if not extracted.exists() or not re.search(r"(?im)^\.subckt\s", extracted.read_text()):
+            raise trim_bench.BenchError(f"{extracted} holds no subcircuit; run signoff extract first")
+    others = folder / "schematic_cells.spice"
+    others.write_text(text)
+    return [others, *drawn]
 
 
 def main(arguments=None):
@@ -41,7 +54,7 @@ def main(arguments=None):
         well = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics", "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice")
         header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n'
                           f'.include "{root / "spice" / "well_diode.spice"}"\n.include "{well}"\n')
-        netlists = [header, *leaf_netlists(root), trim_bench.top_level(root)]
+        netlists = [header, *leaf_netlists(root, folder), trim_bench.top_level(root)]
         includes = [f'.include "{path}"' for path in netlists]
 
         code = trim_bench.MID_CODE

@@ -138,9 +138,12 @@ pseudores = Cell(
         Mos("mfa", P, d="vout", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1,
             why="feed, gate a follower's vgs below its source, 75 mohm at 125 C"),
         Mos("mfb", P, d="quiet", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1, why="feed twin"),
-        Mos("mfollow", N, d="vdd", g="feed", s="gate", b="vss", w=2, l=1, nf=1,
-            why="follower, its vgs tracks the feed's threshold over process"),
-        Mos("msink", N, d="gate", g="vtail", s="vss", b="vss", w=1, l=20, nf=1, why="follower bias, about 0.2 uA"),
+        Mos("mfollow", N, d="vdd", g="feed", s="gate", b="gate", w=2, l=1, nf=1,
+            why="follower, its vgs tracks the feed's threshold over process; in a p-well over deep n-well with "
+            "its body on its source, because body effect grew its vgs as the feed rose with the output, and the "
+            "feed then rectified the output swing"),
+        Mos("msink", N, d="gate", g="vtail", s="vss", b="vss", w=4, l=20, nf=1,
+            why="follower bias, about 1 uA, keeps the feed's current far above junction leakage"),
         Mos("mhold", N, d="vss", g="quiet", s="vss", b="vss", w=8.5, l=8.5, nf=1,
             why="0.6 pF, corner of the feed near 3 khz at 125 C"),
         Mos("m1", P, d="quiet", g="mid1", s="mid1", b="quiet", w=0.42, l=1, nf=1,

@@ -1,0 +1,27 @@
+pseudores quiet node under a full-swing output tone, input held
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreset rst 0 0
+vin vin 0 1.0
+vout vout 0 dc 1.0 sin(1.0 0.2 20k)
+
+* follower bias from one bias unit at the nominal current
+ibias vdd vtail 2.5u
+xunit vtail vtail vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xdut vout vin rst vtail vdd vss pseudores
+
+* the inner nodes start at the dc level, so that the operating point does not land on a wrong root
+.ic v(xdut.quiet)=1 v(xdut.feed)=1 v(xdut.mid1)=1 v(xdut.link)=1 v(xdut.mid2)=1
+
+.control
+set num_threads=1
+tran 100n 6m 0 250n
+meas tran early avg v(xdut.quiet) from=2.95m to=3m
+meas tran late avg v(xdut.quiet) from=5.95m to=6m
+let quiet_shift_mv = (late - 1.0)*1000
+let quiet_drift_mv = (late - early)*1000
+print quiet_shift_mv quiet_drift_mv
+.endc
+.end
