@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER`` on the schematic of this revision unless stated.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER`` on this revision, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - 1
      - GMIN and junction leakage set the OTA input DC through the pseudo-resistor, so the input pair is off in every bench that starts from an operating point.
      - fatal
-     - No junction on the OTA input or inside the stack reaches a rail. The reset switch is a ``pfet_01v8_lvt`` in the output's well. ``op`` prints ``vicm_error_mv``, held by the project row ``vicm``.
-     - ``op`` at ss_hot: 0.005 mV. At ff_hot: 0.106 mV. Met.
+     - No junction on the OTA input or inside the stack reaches a rail. The third pseudo-resistor puts every junction of the stack and both reset switches in a well on ``quiet``, which its feed holds at the output's DC level. ``op`` prints ``vicm_error_mv``, held by the project row ``vicm``.
+     - ``op`` at every corner: 0.78 to 7.7 mV. Met.
    * - 2
      - A plain ``pfet_01v8`` diode needs 1.28 V at -40 C, which starves the CMFB at ss_cold and 1.62 V.
      - fatal
@@ -25,18 +25,18 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - 3
      - A cascode gate at one threshold plus two vdsat leaves the cascoded devices in triode through body effect, and the OTA gain falls to 45 to 58 dB.
      - serious
-     - Each cascode diode is sized for about 0.1 V of margin. The NMOS cascode diode stands on a replica of the tail node made by an input device at ``vocm``. The PMOS cascodes sit in wells tied to their sources, so they have no body effect. The NMOS diodes keep their substrate bulk, and the margin covers their 20 to 30 mV of body effect.
-     - ``headroom --schematic``, least vds - vdsat over a full-swing tone: input pair 0.073 to 0.092 V and loads 0.11 to 0.15 V over the five corners, trim units 0.08 to 0.13 V. ``ac`` gain at ss_cold 19.94 dB, ss_hot 19.92 dB, ff_cold 19.93 dB. Met at those corners.
+     - Each cascode diode is sized for about 0.1 V of margin. The NMOS cascode diode stands on a replica of the tail node made by an input device at ``vocm``. The PMOS cascodes were first placed in wells on their sources. They now sit in the loads' well on ``vdd`` (Q1 below), and their ``vcasp`` diode is 6/4 so that it tracks their length, with the body effect taken into the margin.
+     - ``headroom --schematic`` at the five corners and the crossing: least vds - vdsat 56.7 mV (OTA loads at ss_cold). ``bias`` in ``signoff run signoff/core.toml``: 56.8 mV at ss_cold. ``ota_open`` there: 70.97 dB at ss_hot and 72.3 to 73.3 dB elsewhere. Met.
    * - 4
      - The NMOS stack runs out of headroom at the hot corners, which sends THD at ff_hot to -45 to -50 dB.
      - serious
      - The input pair runs in moderate inversion (gm/Id near 21 at tt) and the NMOS cascode in weak inversion.
-     - ``thd`` at ff_hot: -58.9 dB. ``headroom --schematic``: NMOS cascode 0.12 V above vdsat at ss_hot and ff_hot. Met.
+     - ``thd`` at ff_hot: -80.1 dB. ``headroom --schematic``: NMOS cascode 61 mV above vdsat at ss_hot, 67 mV at ff_hot. Met.
    * - 5
      - The pseudo-resistor spreads by four to five decades, so a stack sized at tt puts the high-pass corner above 10 kHz at ff_hot.
      - serious
-     - Eight sections of 0.42/10 are sized for about 1 Gohm at ff_hot. Their wells now sit on the output (R1), whose capacitance couples the stack to the output at 10 kHz when the stack is at its lowest.
-     - ``pseudores`` at ff_hot: 1.13 Gohm. ``ac`` at ff_hot: high-pass corner 746 Hz, gain 18.86 dB. Missed, listed in ``signoff/pending``.
+     - The stack is now four ``pfet_01v8`` sections of 0.42/1 behind a feed and a held node (third attempt, finding 9), sized at ff_hot.
+     - ``pseudores`` at ff_hot: 4.9 Gohm. ``ac`` at ff_hot: 19.996 dB. Met.
    * - 6
      - Releasing ``rst`` under signal leaves a 0.4 V offset that decays over seconds.
      - serious
@@ -46,17 +46,17 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The noise budget understated flicker, load noise and Cp.
      - serious
      - 80 um2 of gate on each input device (two 20/2 units), loads at L = 2 um.
-     - ``noise`` at tt: 35.5 uV. At ff_hot: 50.6 uV against 80 uV. Met, the 45 uV stretch only at tt and the cold corners.
+     - ``noise`` at tt: 35.4 uV. At ff_hot: 43.4 uV against 80 uV. Met, the 45 uV stretch at every corner.
    * - 8
      - The PMOS stack is tightest at ss_hot.
      - minor
-     - Loads and cascodes sized for vdsat near 0.11 V, cascodes without body effect.
-     - ``thd`` at ss_hot: -51.2 dB, and -59.7 dB with the pseudo-resistor's wells moved off the output on a copy, so the pseudo-resistor (R1) costs most of it. ``headroom --schematic``: PMOS cascode 0.035 V above vdsat at ss_hot, 0.007 V at ff, 125 C, 1.62 V, where ``thd`` gives -47.0 dB. Missed, and listed.
+     - PMOS cascodes 60/4 in the loads' well, loads 20/2, ``vcasp`` diode 6/4 (finding 10).
+     - ``thd`` at ss_hot: -75.4 dB. At ff, 125 C, 1.62 V: -69.3 dB (``thd_crossing``). ``headroom --schematic``: PMOS cascode 104 mV and loads 73 mV above vdsat at the crossing. Met.
    * - R1
      - Well leakage of a stack whose wells float on its middle nodes pulls the OTA input down at 125 C.
      - serious
      - The kit's n-well diode is added with the drawn well's area. With wells on the middle nodes the input fell 0.93 to 1.0 V below the output at 125 C in a block run, so every well now sits on the output. ``vicm_error_mv`` has the limit 50 mV.
-     - ``op`` at ss_hot: 0.005 mV. Met. The cost is listed under 5 and 8.
+     - ``op`` at ss_hot: 3.3 mV, ff_hot 3.3 mV. Met. The cost that the output well had is gone with the third pseudo-resistor (finding 9).
    * - R2
      - The master current and the mirror's cascode bias wait for each other, and only leakage starts them.
      - serious
@@ -72,3 +72,43 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - The port table now requires 1 pF on each output, wiring and next stage included, and tells a user with a lighter load to add capacitance.
      - Every bench loads each output with 1 pF.
+   * - 9
+     - The pseudo-resistor has no well tie that holds at 125 C. Wells on the output cost gain (18.86 dB at ff_hot) and THD (-51.2 dB at ss_hot). Wells on ``vocm`` lose the DC loop (offset sigma 156 mV at ss_hot).
+     - serious
+     - Third attempt: a T-network of a follower-biased feed, a held node ``quiet`` and four ``pfet_01v8`` sections whose wells sit on ``quiet``. The project row ``offset_sigma`` (at most 7 mV at every corner) fails when the DC loop is lost.
+     - ``op`` with 30 samples at every corner: offset sigma 1.02 to 1.67 mV. ``ac`` at ff_hot: 19.996 dB. ``thd`` at ss_hot: -75.4 dB. Met.
+   * - 10
+     - The PMOS side has no headroom at ff, 125 C, 1.62 V (cascode 7 mV above vdsat, THD -47.0 dB), and the CMFB tails sit 9 mV below vdsat at ss_hot.
+     - serious
+     - The CMFB diode cascodes were removed and its pairs are LVT 2/2. The PMOS cascodes and their diode were resized (finding 8, Q1). The crossing is kept as the project rows ``gain_crossing`` and ``thd_crossing``.
+     - ``headroom --schematic``: every device at least 50 mV above vdsat at the five corners and the crossing (least 56.7 mV). ``ac`` at the crossing 19.996 dB, ``thd`` -69.3 dB. Met.
+   * - 11
+     - Passives against transistors were not crossed.
+     - minor
+     - ``op``, ``ac`` and ``thd`` were run once outside CI, on a scratch configuration with four crossed corners.
+     - Slow transistors with low res and cap and fast with high, at 125 C and -40 C: gain 19.97 to 19.99 dB, THD -74.1 to -89.5 dB and -70.0 dB for the fast one at 125 C and 1.62 V, input against output common mode at most 7.7 mV. Met.
+   * - P1
+     - The feed rectifies a full-swing output. Its held node rises above the output's DC level (+66 mV at tt after 20 ms, +132 mV at ss -40 C and still rising, on the block with its input held), and the loop hands the shift to the OTA input common mode (27 to 38 mV at 125 C in closed loop).
+     - major
+     - At 125 C the follower's body effect made the feed pass more current upward. The follower now sits in a p-well over deep n-well with its body on its source, and its bias is 1 uA. At 27 C and below the feed's own n-well (about 5 fF on the feed node) holds the node up, and that is not fixed. The project row ``quiet_shift`` (at most 20 mV) is open.
+     - ``pseudores_swing``: -1.5 mV at ss_hot, -3.5 mV at ff_hot, met. +46.8 mV at tt, +68.0 mV at ff_cold, +95.6 mV at ss_cold, missed and listed.
+   * - P2
+     - The held node carries 26 to 81 % of the output swing at 10 kHz at 125 C, because the feed is only 10 to 60 Mohm a device there. With the input held at its balance point, the harmonic currents at fs, 125 C, 1.62 V are 46 and 51 dB below the current of Cf.
+     - major
+     - None yet. Once the loop re-centres, after a few milliseconds, the harmonics fall to -72 dB. The ``thd`` window (200 to 600 us after the tone starts) comes before that re-centring at 125 C, so the amplifier's THD rows are judged in the unsettled case. The fs and sf crossings are not CI corners and were run only on the reviewer's decks.
+     - ``thd`` at ss_hot: -75.4 dB, at the crossing -69.3 dB. The block-level miss was measured only on the reviewer's decks, not on a project bench.
+   * - P3
+     - About 0.1 pA at the input moves the balance by 50 mV at 27 C and below.
+     - minor
+     - No change. Nothing in the block injects current there, and the OTA layout keeps every diffusion off ``xp`` and ``xn``: its LVS netlist shows only gates on the OTA inputs.
+     - ``signoff run signoff/core.toml``: LVS match of ``ota``. ``vicm`` at most 7.7 mV at every corner.
+   * - P4
+     - GMIN (1e-12 S) sets the simulated stack and feed at 27 C and below, and a transient can start on a wrong root with ``quiet`` at 0.6 V.
+     - minor
+     - ``pseudores_swing`` sets ``.ic`` on the block's inner nodes. The amplifier benches start from an operating point in which the loop sets those nodes, and ``vicm`` at every corner shows that the right root was found. Cold figures of ``vicm`` and ``pseudores`` are GMIN-limited, and silicon will differ.
+     - ``pseudores`` at ss_cold: dc error 5.9 mV. ``top`` at ss_cold: start-up 13.9 us. Met.
+   * - P5
+     - The release of ``rst`` steps ``quiet`` by 4.9 mV at ff -40 C, 1.98 V, close to a 5 mV settling criterion.
+     - minor
+     - None. The step is common mode to first order, and ``top`` measures start-up to within 50 mV.
+     - ``top`` at ff_cold: start-up 10.8 us. Met.
