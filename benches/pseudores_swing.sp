@@ -17,11 +17,12 @@ xdut vout vin rst vtail vdd vss pseudores
 
 .control
 set num_threads=1
-tran 100n 6m 0 250n
-meas tran early avg v(xdut.quiet) from=2.95m to=3m
-meas tran late avg v(xdut.quiet) from=5.95m to=6m
-let quiet_shift_mv = (late - 1.0)*1000
+tran 100n 12m 0 250n
+meas tran early avg v(xdut.quiet) from=5.95m to=6m
+meas tran late avg v(xdut.quiet) from=11.95m to=12m
+let quiet_move_mv = (late - 1.0)*1000
+let quiet_shift_mv = abs(quiet_move_mv)
 let quiet_drift_mv = (late - early)*1000
-print quiet_shift_mv quiet_drift_mv
+print quiet_move_mv quiet_shift_mv quiet_drift_mv
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - GMIN and junction leakage set the OTA input DC through the pseudo-resistor, so the input pair is off in every bench that starts from an operating point.
      - fatal
      - No junction on the OTA input or inside the stack reaches a rail. The third pseudo-resistor puts every junction of the stack and both reset switches in a well on ``quiet``, which its feed holds at the output's DC level. ``op`` prints ``vicm_error_mv``, held by the project row ``vicm``.
-     - ``op`` at every corner: 0.78 to 7.7 mV. Met.
+     - ``op`` at every corner: 1.0 to 10.7 mV. Met.
    * - 2
      - A plain ``pfet_01v8`` diode needs 1.28 V at -40 C, which starves the CMFB at ss_cold and 1.62 V.
      - fatal
@@ -31,12 +31,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The NMOS stack runs out of headroom at the hot corners, which sends THD at ff_hot to -45 to -50 dB.
      - serious
      - The input pair runs in moderate inversion (gm/Id near 21 at tt) and the NMOS cascode in weak inversion.
-     - ``thd`` at ff_hot: -80.1 dB. ``headroom --schematic``: NMOS cascode 61 mV above vdsat at ss_hot, 67 mV at ff_hot. Met.
+     - ``thd`` at ff_hot: -76.5 dB. ``headroom --schematic``: NMOS cascode 61 mV above vdsat at ss_hot, 67 mV at ff_hot. Met.
    * - 5
      - The pseudo-resistor spreads by four to five decades, so a stack sized at tt puts the high-pass corner above 10 kHz at ff_hot.
      - serious
      - The stack is now four ``pfet_01v8`` sections of 0.42/1 behind a feed and a held node (third attempt, finding 9), sized at ff_hot.
-     - ``pseudores`` at ff_hot: 4.9 Gohm. ``ac`` at ff_hot: 19.996 dB. Met.
+     - ``pseudores`` at ff_hot: 4.87 Gohm. ``ac`` at ff_hot: 19.993 dB. Met.
    * - 6
      - Releasing ``rst`` under signal leaves a 0.4 V offset that decays over seconds.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The PMOS stack is tightest at ss_hot.
      - minor
      - PMOS cascodes 60/4 in the loads' well, loads 20/2, ``vcasp`` diode 6/4 (finding 10).
-     - ``thd`` at ss_hot: -75.4 dB. At ff, 125 C, 1.62 V: -69.3 dB (``thd_crossing``). ``headroom --schematic``: PMOS cascode 104 mV and loads 73 mV above vdsat at the crossing. Met.
+     - ``thd`` at ss_hot: -73.0 dB. At ff, 125 C, 1.62 V: -67.5 dB (``thd_crossing``). ``headroom --schematic``: PMOS cascode 104 mV and loads 73 mV above vdsat at the crossing. Met.
    * - R1
      - Well leakage of a stack whose wells float on its middle nodes pulls the OTA input down at 125 C.
      - serious
      - The kit's n-well diode is added with the drawn well's area. With wells on the middle nodes the input fell 0.93 to 1.0 V below the output at 125 C in a block run, so every well now sits on the output. ``vicm_error_mv`` has the limit 50 mV.
-     - ``op`` at ss_hot: 3.3 mV, ff_hot 3.3 mV. Met. The cost that the output well had is gone with the third pseudo-resistor (finding 9).
+     - ``op`` at ss_hot: 3.1 mV, ff_hot 3.9 mV. Met. The cost that the output well had is gone with the third pseudo-resistor (finding 9).
    * - R2
      - The master current and the mirror's cascode bias wait for each other, and only leakage starts them.
      - serious
@@ -76,37 +76,37 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The pseudo-resistor has no well tie that holds at 125 C. Wells on the output cost gain (18.86 dB at ff_hot) and THD (-51.2 dB at ss_hot). Wells on ``vocm`` lose the DC loop (offset sigma 156 mV at ss_hot).
      - serious
      - Third attempt: a T-network of a follower-biased feed, a held node ``quiet`` and four ``pfet_01v8`` sections whose wells sit on ``quiet``. The project row ``offset_sigma`` (at most 7 mV at every corner) fails when the DC loop is lost.
-     - ``op`` with 30 samples at every corner: offset sigma 1.02 to 1.67 mV. ``ac`` at ff_hot: 19.996 dB. ``thd`` at ss_hot: -75.4 dB. Met.
+     - ``op`` with 30 samples at every corner: offset sigma 1.03 to 2.08 mV. ``ac`` at ff_hot: 19.993 dB. ``thd`` at ss_hot: -73.0 dB. Met.
    * - 10
      - The PMOS side has no headroom at ff, 125 C, 1.62 V (cascode 7 mV above vdsat, THD -47.0 dB), and the CMFB tails sit 9 mV below vdsat at ss_hot.
      - serious
      - The CMFB diode cascodes were removed and its pairs are LVT 2/2. The PMOS cascodes and their diode were resized (finding 8, Q1). The crossing is kept as the project rows ``gain_crossing`` and ``thd_crossing``.
-     - ``headroom --schematic``: every device at least 50 mV above vdsat at the five corners and the crossing (least 56.7 mV). ``ac`` at the crossing 19.996 dB, ``thd`` -69.3 dB. Met.
+     - ``headroom --schematic``: every device at least 50 mV above vdsat at the five corners and the crossing (least 56.7 mV). ``ac`` at the crossing 19.995 dB, ``thd`` -67.5 dB. Met.
    * - 11
      - Passives against transistors were not crossed.
      - minor
      - ``op``, ``ac`` and ``thd`` were run once outside CI, on a scratch configuration with four crossed corners.
-     - Slow transistors with low res and cap and fast with high, at 125 C and -40 C: gain 19.97 to 19.99 dB, THD -74.1 to -89.5 dB and -70.0 dB for the fast one at 125 C and 1.62 V, input against output common mode at most 7.7 mV. Met.
+     - Slow transistors with low res and cap and fast with high, at 125 C and -40 C: gain 19.97 to 19.99 dB, THD -71.8 to -89.4 dB and -68.1 dB for the fast one at 125 C and 1.62 V, input against output common mode at most 10.7 mV. Met.
    * - P1
      - The feed rectifies a full-swing output. Its held node rises above the output's DC level (+66 mV at tt after 20 ms, +132 mV at ss -40 C and still rising, on the block with its input held), and the loop hands the shift to the OTA input common mode (27 to 38 mV at 125 C in closed loop).
      - major
-     - At 125 C the follower's body effect made the feed pass more current upward. The follower now sits in a p-well over deep n-well with its body on its source, and its bias is 1 uA. At 27 C and below the feed's own n-well (about 5 fF on the feed node) holds the node up, and that is not fixed. The project row ``quiet_shift`` (at most 20 mV) is open.
-     - ``pseudores_swing``: -1.5 mV at ss_hot, -3.5 mV at ff_hot, met. +46.8 mV at tt, +68.0 mV at ff_cold, +95.6 mV at ss_cold, missed and listed.
+     - At 125 C the follower's body effect made the feed pass more current upward. The follower now sits in a p-well over deep n-well with its body on its source, and its bias is 1 uA. At 27 C and below the feed's own n-well (about 5 fF on the feed node) held the node up. The two feed devices now have wells of their own on their outer ends, the output and ``quiet``. The project row ``quiet_shift`` (magnitude at most 20 mV) holds the case.
+     - ``pseudores_swing`` (12 ms): 0.02 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot, -2.4 mV at ff_hot. Met.
    * - P2
      - The held node carries 26 to 81 % of the output swing at 10 kHz at 125 C, because the feed is only 10 to 60 Mohm a device there. With the input held at its balance point, the harmonic currents at fs, 125 C, 1.62 V are 46 and 51 dB below the current of Cf.
      - major
      - None yet. Once the loop re-centres, after a few milliseconds, the harmonics fall to -72 dB. The ``thd`` window (200 to 600 us after the tone starts) comes before that re-centring at 125 C, so the amplifier's THD rows are judged in the unsettled case. The fs and sf crossings are not CI corners and were run only on the reviewer's decks.
-     - ``thd`` at ss_hot: -75.4 dB, at the crossing -69.3 dB. The block-level miss was measured only on the reviewer's decks, not on a project bench.
+     - ``thd`` at ss_hot: -73.0 dB, at the crossing -67.5 dB. The block-level miss was measured only on the reviewer's decks, not on a project bench.
    * - P3
      - About 0.1 pA at the input moves the balance by 50 mV at 27 C and below.
      - minor
      - No change. Nothing in the block injects current there, and the OTA layout keeps every diffusion off ``xp`` and ``xn``: its LVS netlist shows only gates on the OTA inputs.
-     - ``signoff run signoff/core.toml``: LVS match of ``ota``. ``vicm`` at most 7.7 mV at every corner.
+     - ``signoff run signoff/core.toml``: LVS match of ``ota``. ``vicm`` at most 10.7 mV at every corner.
    * - P4
      - GMIN (1e-12 S) sets the simulated stack and feed at 27 C and below, and a transient can start on a wrong root with ``quiet`` at 0.6 V.
      - minor
      - ``pseudores_swing`` sets ``.ic`` on the block's inner nodes. The amplifier benches start from an operating point in which the loop sets those nodes, and ``vicm`` at every corner shows that the right root was found. Cold figures of ``vicm`` and ``pseudores`` are GMIN-limited, and silicon will differ.
-     - ``pseudores`` at ss_cold: dc error 5.9 mV. ``top`` at ss_cold: start-up 13.9 us. Met.
+     - ``pseudores`` at ss_cold: dc error 6.9 mV. ``top`` at ss_cold: start-up 14.0 us. Met.
    * - P5
      - The release of ``rst`` steps ``quiet`` by 4.9 mV at ff -40 C, 1.98 V, close to a 5 mV settling criterion.
      - minor

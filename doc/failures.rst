@@ -57,12 +57,12 @@ Attempts so far, each a run of ``ac`` at ff_hot on a copy of the design:
 1. Sections of 0.42/20 with the wells on the output gave 18.99 dB. The first stack, with each well on its own middle node and no well diodes, gave 19.93 dB, which confirms the cause. The middle-node wells bring back the input error of the previous entry.
 2. The two devices of each section were put in two wells, one on the half's own output and one on the other output, so that the coupling cancels for the differential signal. The gain at ff_hot came to 20.15 dB and the THD at ss_hot to -60.6 dB. The idea fails at DC: the junctions and GMIN of the second well tie the stack to the other output more strongly than the stack ties the input to its own output, so the differential DC loop turned positive. In the ``op`` mismatch run at tt the output offset reached 1.9 V. At 125 C the real junction leakage would do the same.
 
-3. The third attempt is the pseudo-resistor that the amplifier now uses (next entry). ``ac`` at ff_hot gives 19.996 dB.
+3. The third attempt is the pseudo-resistor that the amplifier now uses (next entry). ``ac`` at ff_hot gives 19.993 dB.
 
 Distortion at ss_hot
 --------------------
 
-THD at ss_hot is -51.2 dB against -55 dB. A ``thd`` run at ss_hot with the stack's wells on their middle nodes gave -59.7 dB (with the bench's earlier fixed input, 0.79 Vpp out), so the pseudo-resistor's junctions on the input, forward-biased into the output's well on the negative half-cycle, cost about 8 dB there. The remaining -60 dB comes from the OTA's own stacks at 1.62 V and 125 C. With the third pseudo-resistor and the OTA's longer cascodes (both below), ``thd`` at ss_hot gives -75.4 dB.
+THD at ss_hot is -51.2 dB against -55 dB. A ``thd`` run at ss_hot with the stack's wells on their middle nodes gave -59.7 dB (with the bench's earlier fixed input, 0.79 Vpp out), so the pseudo-resistor's junctions on the input, forward-biased into the output's well on the negative half-cycle, cost about 8 dB there. The remaining -60 dB comes from the OTA's own stacks at 1.62 V and 125 C. With the third pseudo-resistor and the OTA's longer cascodes (both below), ``thd`` at ss_hot gives -73.0 dB.
 
 Common-mode phase margin at ff_hot
 ----------------------------------
@@ -84,12 +84,12 @@ This was fixed by the CMFB change under "Common-mode headroom, second attempt" b
 Pseudo-resistor, third attempt
 ------------------------------
 
-Wells on the output cost gain and linearity at the hot corners (above), and wells on ``vocm`` lost the DC loop: ``op`` with 30 mismatch samples at ss_hot gave an output offset of sigma = 156 mV, because the junction conductance to ``vocm`` at 125 C exceeds the stack's channel conductance. The block is now a T-network. A feed of two ``pfet_01v8`` devices (0.42/4, gates one NMOS Vgs below their common source) runs from the output to a node ``quiet``, which a 0.6 pF gate capacitor holds still at 10 kHz. Four back-to-back ``pfet_01v8`` sections (0.42/1) run from ``quiet`` to the input, with their wells and both reset switches on ``quiet``. Every junction then ends on a node that sits at the input's DC level, and the feed supplies the well leakage. Plain ``pfet_01v8`` has about a hundred times the zero-bias resistance of ``pfet_01v8_lvt`` (6.9 Gohm against 67 Mohm for 0.42/1 at tt and 125 C), so short sections reach the resistance without the gate-to-well capacitance of long ones. Offset sigma over 30 samples is 1.0 to 1.7 mV at the five corners, gain at ff_hot 19.996 dB and THD at ss_hot -75.4 dB (``signoff sim signoff/gistel.toml op ac thd``, extracted OTA and bias).
+Wells on the output cost gain and linearity at the hot corners (above), and wells on ``vocm`` lost the DC loop: ``op`` with 30 mismatch samples at ss_hot gave an output offset of sigma = 156 mV, because the junction conductance to ``vocm`` at 125 C exceeds the stack's channel conductance. The block is now a T-network. A feed of two ``pfet_01v8`` devices (0.42/4, gates one NMOS Vgs below their common source) runs from the output to a node ``quiet``, which a 0.6 pF gate capacitor holds still at 10 kHz. Four back-to-back ``pfet_01v8`` sections (0.42/1) run from ``quiet`` to the input, with their wells and both reset switches on ``quiet``. Every junction then ends on a node that sits at the input's DC level, and the feed supplies the well leakage. Plain ``pfet_01v8`` has about a hundred times the zero-bias resistance of ``pfet_01v8_lvt`` (6.9 Gohm against 67 Mohm for 0.42/1 at tt and 125 C), so short sections reach the resistance without the gate-to-well capacitance of long ones. Offset sigma over 30 samples is 1.0 to 2.1 mV at the five corners, gain at ff_hot 19.993 dB and THD at ss_hot -73.0 dB (``signoff sim signoff/gistel.toml op ac thd``, extracted OTA and bias, with the feed of the last entry below).
 
 Reset switch at the hot crossing
 --------------------------------
 
-The first reset switches of the third pseudo-resistor sat in a well on the output. At ff, 125 C, 1.62 V the off LVT device leaked exponentially in the output swing, and ``thd`` gave -46.7 dB. With both switches in the ``quiet`` well (input to ``quiet`` and ``quiet`` to output) the same run gives -62.5 dB, and -69.3 dB with the present OTA.
+The first reset switches of the third pseudo-resistor sat in a well on the output. At ff, 125 C, 1.62 V the off LVT device leaked exponentially in the output swing, and ``thd`` gave -46.7 dB. With both switches in the ``quiet`` well (input to ``quiet`` and ``quiet`` to output) the same run gives -62.5 dB, and -67.5 dB with the present OTA and feed.
 
 Common-mode headroom, second attempt
 ------------------------------------
@@ -105,7 +105,7 @@ The core bench ``ota_open`` (drawn OTA with its drawn bias, outputs held at 1.0 
 2. PMOS cascodes 60/6. The gain at rest reached 72.1 dB at ss_hot, but the common-mode phase margin fell to 32 deg at tt. The cascodes' gate-to-bulk capacitance sat on ``yn`` and ``yp``, whose pole lies in the common-mode loop.
 3. PMOS cascodes 40/4 with their wells on ``vdd``, which takes that capacitance off ``yn`` and ``yp``. The margin came back to 55.1 deg at ff_hot, but the load and cascode together had only 0.114 V above their vdsat at ff, 125 C, 1.62 V.
 
-The design now uses PMOS cascodes 60/4 (lower vdsat) with wells on ``vdd``, a ``vcasp`` diode of 6/4 that tracks their length, and a third CMFB diode unit with its own bias unit, which lowers the common-mode loop gain by 1.5. ``ota_open`` on the extracted OTA gives 70.97 dB at ss_hot and 72.3 to 73.3 dB at the other corners (``signoff run signoff/core.toml``), and ``pm_cm`` is 67.5 deg at ff_hot. With the outputs held 0.4 V apart the gain falls to 63.0 dB at ss_hot, where the PMOS cascode of the high output has about 60 mV above vdsat. That figure is a stretch row of the core configuration. THD at ss_hot (-75.4 dB) carries its effect.
+The design now uses PMOS cascodes 60/4 (lower vdsat) with wells on ``vdd``, a ``vcasp`` diode of 6/4 that tracks their length, and a third CMFB diode unit with its own bias unit, which lowers the common-mode loop gain by 1.5. ``ota_open`` on the extracted OTA gives 70.97 dB at ss_hot and 72.3 to 73.3 dB at the other corners (``signoff run signoff/core.toml``), and ``pm_cm`` is 67.5 deg at ff_hot. With the outputs held 0.4 V apart the gain falls to 63.0 dB at ss_hot, where the PMOS cascode of the high output has about 60 mV above vdsat. That figure is a stretch row of the core configuration. THD at ss_hot (-73.0 dB) carries its effect.
 
 Core bench vectors
 ------------------
@@ -115,8 +115,10 @@ The first ``ota_open`` deck set ``gain_db`` inside its loop over the three outpu
 Rectification in the pseudo-resistor feed
 -----------------------------------------
 
-Under a full-swing tone the feed charges ``quiet`` faster than it discharges it, and the DC level of ``quiet`` moves up. The loop hands the shift on to the OTA input common mode. ``pseudores_swing`` (block alone, input held, 0.4 V peak at 20 kHz for 6 ms) gave +66.6 mV at tt, +110 mV at ss_cold and still rising, and +31.7 to +32.8 mV at ss_hot and ff_hot. Two causes were separated with a sweep of the feed's DC current at 0.2 V across it and with transient runs on copies of the block.
+Under a full-swing tone the feed charges ``quiet`` faster than it discharges it, and the DC level of ``quiet`` moves up. The loop hands the shift on to the OTA input common mode. ``pseudores_swing`` (block alone, input held, 0.2 V peak at 20 kHz for 6 ms) gave +66.6 mV at tt, +110 mV at ss_cold and still rising, and +31.7 to +32.8 mV at ss_hot and ff_hot. Two causes were separated with a sweep of the feed's DC current at 0.2 V across it and with transient runs on copies of the block.
 
 At 125 C the follower's body effect dominated. Its Vgs grew as the feed node rose with the output, so the feed passed 184 pA at +0.2 V and 97 pA at -0.2 V (tt, 27 C). The follower now sits in a p-well over deep n-well with its body on its source, and its bias is 1 uA (``msink`` 4/20). ``pseudores_swing`` gives -1.5 mV at ss_hot and -3.5 mV at ff_hot.
 
-At 27 C and below the feed's current is 5 to 100 pA, and the n-well of the feed devices (about 5 fF to the substrate on ``feed``) cannot follow the output. The feed node rises with the output through the device whose source is the output, and falls only at the saturated current of the other one. The same run gives +46.8 mV at tt, +68.0 mV at ff_cold and +95.6 mV at ss_cold after 6 ms, still rising. A copy without the feed's well diode gave +1.8 mV at tt and -1.2 mV at ss_cold, which confirms the cause. The row ``quiet_shift`` (at most 20 mV) stays open. A well driven by a buffered copy of the feed node is the next candidate.
+At 27 C and below the feed's current is 5 to 100 pA, and the n-well of the feed devices (about 5 fF to the substrate on ``feed``) cannot follow the output. The feed node rises with the output through the device whose source is the output, and falls only at the saturated current of the other one. The same run gives +46.8 mV at tt, +68.0 mV at ff_cold and +95.6 mV at ss_cold after 6 ms, still rising. A copy without the feed's well diode gave +1.8 mV at tt and -1.2 mV at ss_cold, which confirms the cause.
+
+The two feed devices now sit in two small wells, each on its outer end (the output and ``quiet``). The feed node then carries only junction and overlap capacitance, and whichever device limits the current sees the same forward body bias on either half-cycle. ``pseudores_swing``, lengthened to 12 ms, gives 0.02 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot and -2.4 mV at ff_hot, and a 24 ms copy settles at -7.4 mV at ss_cold and -9.6 mV at ff_cold. The row ``quiet_shift`` (magnitude at most 20 mV) is met. The cost is a little linearity at 125 C: ``thd`` at ss_hot went from -75.4 to -73.0 dB and at the crossing from -69.3 to -67.5 dB, and the OTA input against output common mode at ff_cold from 7.7 to 10.7 mV.

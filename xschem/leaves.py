@@ -135,9 +135,12 @@ pseudores = Cell(
     "pseudores",
     ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vtail", "in"), ("vdd", "inout"), ("vss", "inout")],
     devices=[
-        Mos("mfa", P, d="vout", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1,
-            why="feed, gate a follower's vgs below its source, 75 mohm at 125 C"),
-        Mos("mfb", P, d="quiet", g="gate", s="feed", b="feed", w=0.42, l=4, nf=1, why="feed twin"),
+        Mos("mfa", P, d="vout", g="gate", s="feed", b="vout", w=0.42, l=4, nf=1,
+            why="feed, gate a follower's vgs below the feed node, 75 mohm at 125 C; its well is on its outer end, "
+            "because a well on the feed node is a capacitance that the feed charges at the output's peaks and "
+            "cannot discharge below 27 C, which rectifies the swing"),
+        Mos("mfb", P, d="quiet", g="gate", s="feed", b="quiet", w=0.42, l=4, nf=1,
+            why="feed twin, well on its outer end, so that either half-cycle sees the same forward body bias"),
         Mos("mfollow", N, d="vdd", g="feed", s="gate", b="gate", w=2, l=1, nf=1,
             why="follower, its vgs tracks the feed's threshold over process; in a p-well over deep n-well with "
             "its body on its source, because body effect grew its vgs as the feed rose with the output, and the "
@@ -160,8 +163,10 @@ pseudores = Cell(
         Mos("minvn", N, d="rst_b", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
         Diode("dwellquiet", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="quiet",
               area=28, pj=22, why="well of the stack and reset switches, 4 x 7 um"),
-        Diode("dwellfeed", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="feed",
-              area=30, pj=26, why="well of the feed, 3 x 10 um"),
+        Diode("dwellout", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vout",
+              area=15, pj=16, why="well of the output-side feed device, 3 x 5 um"),
+        Diode("dwellhold", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="quiet",
+              area=15, pj=16, why="well of the quiet-side feed device, 3 x 5 um"),
         Diode("dwellinv", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd", area=1.9, pj=5.5,
               why="inverter well"),
     ],
