@@ -15,6 +15,8 @@ save outp outn
 
 * input scaled by the gain at 20 kHz, so the output is 0.8 Vpp wherever the gain lands
 op
+let rest = (v(outp)+v(outn))/2
+set rest_cm = "$&rest"
 ac lin 3 19k 21k
 let vd = v(outp)-v(outn)
 let gain = mag(vd)
@@ -27,6 +29,11 @@ tran 20n 600u 0 20n
 let vout = v(outp)-v(outn)
 meas tran swing_vpp pp vout from=200u to=600u
 print swing_vpp
+* the cmfb pairs see 0.2 V at the peaks, so the output common mode under the tone is printed
+let tone = (v(outp)+v(outn))/2
+meas tran tone_cm avg tone from=200u to=600u
+let cm_shift_mv = (tone_cm - $rest_cm)*1000
+print cm_shift_mv
 linearize vout
 wrdata thd_wave.txt vout
 .endc

@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The pseudo-resistor has no well tie that holds at 125 C. Wells on the output cost gain (18.86 dB at ff_hot) and THD (-51.2 dB at ss_hot). Wells on ``vocm`` lose the DC loop (offset sigma 156 mV at ss_hot).
      - serious
      - Third attempt: a T-network of a follower-biased feed, a held node ``quiet`` and four ``pfet_01v8`` sections whose wells sit on ``quiet``. The project row ``offset_sigma`` (at most 7 mV at every corner) fails when the DC loop is lost.
-     - ``op`` with 30 samples at every corner: offset sigma 1.03 to 2.08 mV. ``ac`` at ff_hot: 19.993 dB. ``thd`` at ss_hot: -73.0 dB. Met.
+     - ``op`` with 30 samples at every corner: offset sigma 1.08 to 2.22 mV. ``ac`` at ff_hot: 19.993 dB. ``thd`` at ss_hot: -73.0 dB. Met.
    * - 10
      - The PMOS side has no headroom at ff, 125 C, 1.62 V (cascode 7 mV above vdsat, THD -47.0 dB), and the CMFB tails sit 9 mV below vdsat at ss_hot.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The feed rectifies a full-swing output. Its held node rises above the output's DC level (+66 mV at tt after 20 ms, +132 mV at ss -40 C and still rising, on the block with its input held), and the loop hands the shift to the OTA input common mode (27 to 38 mV at 125 C in closed loop).
      - major
      - At 125 C the follower's body effect made the feed pass more current upward. The follower now sits in a p-well over deep n-well with its body on its source, and its bias is 1 uA. At 27 C and below the feed's own n-well (about 5 fF on the feed node) held the node up. The two feed devices now have wells of their own on their outer ends, the output and ``quiet``. The project row ``quiet_shift`` (magnitude at most 20 mV) holds the case.
-     - ``pseudores_swing`` (12 ms): 0.02 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot, -2.4 mV at ff_hot. Met.
+     - ``pseudores_swing`` (12 ms): 0.01 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot, -2.4 mV at ff_hot. Met.
    * - P2
      - The held node carries 26 to 81 % of the output swing at 10 kHz at 125 C, because the feed is only 10 to 60 Mohm a device there. With the input held at its balance point, the harmonic currents at fs, 125 C, 1.62 V are 46 and 51 dB below the current of Cf.
      - major
@@ -112,3 +112,38 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - minor
      - None. The step is common mode to first order, and ``top`` measures start-up to within 50 mV.
      - ``top`` at ff_cold: start-up 10.8 us. Met.
+   * - Q1
+     - The CMFB pairs (LVT 2/2) keep 12 to 42 % of their gm at 0.2 V of input, so at the peaks of a full-swing output the common-mode loop is out of action and the output common mode drifts down (mean 0.937 V at ss_cold in the reviewer's tone run).
+     - major
+     - None in this revision. Longer, narrower LVT pairs (1/4 and 0.5/4, on copies) widened the range but put the CMFB tails into triode, and the static common-mode error at ss_cold grew to 68 and 197 mV. A pair degenerated between split tails, which costs no headroom at rest, changes the CMFB's topology and is left for the next revision. ``thd`` now prints the common-mode shift under the tone, and the case is on the open list.
+     - ``thd``: common-mode shift -20.3 mV at tt and -44.0 mV at ss_cold (-2.6 mV at ff_hot). Open, listed.
+   * - Q2
+     - With only the follower moved into its own well, the feed still rectified a full-swing output (feed node +35 to +61 mV, ``quiet`` +24 mV at ff, 125 C, 1.62 V and +48 mV at ss_cold after 4 ms).
+     - major
+     - After this review the two feed devices were given wells on their outer ends (P1). That change was checked by the project's runs only, not by a further reviewer.
+     - ``pseudores_swing`` (12 ms): at most 8.9 mV at the five corners (ff_cold). Met.
+   * - Q3
+     - With the PMOS cascode wells on ``vdd`` their |Vth| rises by 40 to 67 mV, which the ``vcasp`` diode on ``vdd`` does not copy. The loads keep 53 to 72 mV above vdsat, and the OTA gain at full swing is 64.9 dB at ff, 125 C, 1.62 V.
+     - major
+     - None in this revision. A ``vcasp`` diode standing on a load replica needs ``vcmfb`` in ``biasgen``, a port and layout change left for the next revision. Every device keeps 50 mV, and the full-swing gain is a stretch row of the core configuration.
+     - ``headroom --schematic``: loads at least 56.7 mV (ss_cold). ``ota_open`` in ``signoff run signoff/core.toml``: 70.97 dB at rest and 63.0 dB at full swing at ss_hot (stretch, missed).
+   * - Q4
+     - With mismatch the output common-mode error reaches -31.5 mV at ss_cold (six seeds), above the plan's 20 mV budget, because the CMFB's loop gain fell with its third diode unit.
+     - minor
+     - None. The specification's 50 mV holds.
+     - ``op`` at ss_cold: 30.0 mV without mismatch. ``vocm_typ`` at tt: 25.5 mV worst of 30 samples. Met against the specification.
+   * - Q5
+     - Started with ``rst`` low and the OTA inputs low, the outputs sit at ``vdd`` for over 1 ms at ss_cold, because the input pair is off and only the pseudo-resistors can raise the inputs.
+     - minor
+     - None. The chip's power-on reset holds ``rst`` through the supply ramp, and the benches start that way. No bench has an overload-recovery case yet, and the case is on the open list.
+     - ``top`` at ss_cold: start-up 14.0 us with ``rst`` held. Open, listed.
+   * - Q6
+     - The follower's p-well and deep n-well junctions were missing from the netlist.
+     - minor
+     - ``pseudores`` now holds the kit's p-well to deep n-well diode (12 um2, on the follower's source) and deep n-well to substrate diode (42 um2, on ``vdd``).
+     - ``pseudores`` at ff_hot: 4.87 Gohm, dc error 4.1 mV. ``pseudores_swing`` at ff_cold: 8.9 mV. Met.
+   * - Q7
+     - GMIN shows a false -5 mV input common-mode error at ss_cold, which falls to 5 uV with GMIN at 1e-15 S.
+     - minor
+     - None. The cold figures of ``vicm`` are read as GMIN-limited (P4).
+     - ``op`` at ss_cold: ``vicm_error_mv`` 7.1 mV. Met.

@@ -84,7 +84,7 @@ This was fixed by the CMFB change under "Common-mode headroom, second attempt" b
 Pseudo-resistor, third attempt
 ------------------------------
 
-Wells on the output cost gain and linearity at the hot corners (above), and wells on ``vocm`` lost the DC loop: ``op`` with 30 mismatch samples at ss_hot gave an output offset of sigma = 156 mV, because the junction conductance to ``vocm`` at 125 C exceeds the stack's channel conductance. The block is now a T-network. A feed of two ``pfet_01v8`` devices (0.42/4, gates one NMOS Vgs below their common source) runs from the output to a node ``quiet``, which a 0.6 pF gate capacitor holds still at 10 kHz. Four back-to-back ``pfet_01v8`` sections (0.42/1) run from ``quiet`` to the input, with their wells and both reset switches on ``quiet``. Every junction then ends on a node that sits at the input's DC level, and the feed supplies the well leakage. Plain ``pfet_01v8`` has about a hundred times the zero-bias resistance of ``pfet_01v8_lvt`` (6.9 Gohm against 67 Mohm for 0.42/1 at tt and 125 C), so short sections reach the resistance without the gate-to-well capacitance of long ones. Offset sigma over 30 samples is 1.0 to 2.1 mV at the five corners, gain at ff_hot 19.993 dB and THD at ss_hot -73.0 dB (``signoff sim signoff/gistel.toml op ac thd``, extracted OTA and bias, with the feed of the last entry below).
+Wells on the output cost gain and linearity at the hot corners (above), and wells on ``vocm`` lost the DC loop: ``op`` with 30 mismatch samples at ss_hot gave an output offset of sigma = 156 mV, because the junction conductance to ``vocm`` at 125 C exceeds the stack's channel conductance. The block is now a T-network. A feed of two ``pfet_01v8`` devices (0.42/4, gates one NMOS Vgs below their common source) runs from the output to a node ``quiet``, which a 0.6 pF gate capacitor holds still at 10 kHz. Four back-to-back ``pfet_01v8`` sections (0.42/1) run from ``quiet`` to the input, with their wells and both reset switches on ``quiet``. Every junction then ends on a node that sits at the input's DC level, and the feed supplies the well leakage. Plain ``pfet_01v8`` has about a hundred times the zero-bias resistance of ``pfet_01v8_lvt`` (6.9 Gohm against 67 Mohm for 0.42/1 at tt and 125 C), so short sections reach the resistance without the gate-to-well capacitance of long ones. Offset sigma over 30 samples is 1.1 to 2.2 mV at the five corners, gain at ff_hot 19.993 dB and THD at ss_hot -73.0 dB (``signoff sim signoff/gistel.toml op ac thd``, extracted OTA and bias, with the feed of the last entry below).
 
 Reset switch at the hot crossing
 --------------------------------
@@ -121,4 +121,19 @@ At 125 C the follower's body effect dominated. Its Vgs grew as the feed node ros
 
 At 27 C and below the feed's current is 5 to 100 pA, and the n-well of the feed devices (about 5 fF to the substrate on ``feed``) cannot follow the output. The feed node rises with the output through the device whose source is the output, and falls only at the saturated current of the other one. The same run gives +46.8 mV at tt, +68.0 mV at ff_cold and +95.6 mV at ss_cold after 6 ms, still rising. A copy without the feed's well diode gave +1.8 mV at tt and -1.2 mV at ss_cold, which confirms the cause.
 
-The two feed devices now sit in two small wells, each on its outer end (the output and ``quiet``). The feed node then carries only junction and overlap capacitance, and whichever device limits the current sees the same forward body bias on either half-cycle. ``pseudores_swing``, lengthened to 12 ms, gives 0.02 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot and -2.4 mV at ff_hot, and a 24 ms copy settles at -7.4 mV at ss_cold and -9.6 mV at ff_cold. The row ``quiet_shift`` (magnitude at most 20 mV) is met. The cost is a little linearity at 125 C: ``thd`` at ss_hot went from -75.4 to -73.0 dB and at the crossing from -69.3 to -67.5 dB, and the OTA input against output common mode at ff_cold from 7.7 to 10.7 mV.
+The two feed devices now sit in two small wells, each on its outer end (the output and ``quiet``). The feed node then carries only junction and overlap capacitance, and whichever device limits the current sees the same forward body bias on either half-cycle. ``pseudores_swing``, lengthened to 12 ms, gives 0.01 mV at tt, -7.6 mV at ss_cold, -8.9 mV at ff_cold, -1.6 mV at ss_hot and -2.4 mV at ff_hot, and a 24 ms copy settles at -7.4 mV at ss_cold and -9.6 mV at ff_cold. The row ``quiet_shift`` (magnitude at most 20 mV) is met. The cost is a little linearity at 125 C: ``thd`` at ss_hot went from -75.4 to -73.0 dB and at the crossing from -69.3 to -67.5 dB, and the OTA input against output common mode at ff_cold from 7.7 to 10.7 mV.
+
+CMFB range at full swing
+------------------------
+
+The CMFB pairs (``nfet_01v8_lvt`` 2/2 at 2.5 uA) keep only 12 to 42 % of their gm at the 0.2 V that each sees at the peaks of a full-swing output, against the half that the plan asks for. The common-mode loop then stops acting at the peaks, and the output common mode drifts down under the tone. ``thd`` prints the drift as ``cm_shift_mv`` against the common mode at rest. Two sizings were run on copies of the design (``thd``, ``op`` and ``headroom`` at ss_cold, ss_hot, tt and ff_hot):
+
+1. Pairs of 1/4. The drift at ss_cold fell from -44 to -23 mV, but the larger Vgs put the CMFB tails into triode, the static common-mode error at ss_cold rose to 68 mV and THD at ss_hot to -56.2 dB.
+2. Pairs of 0.5/4. The tails went further into triode, and the static error at ss_cold reached 197 mV.
+
+With the output common mode at 1.0 V and an NMOS pair on a bias-unit tail, a wider range by sizing costs the tails their headroom at 1.62 V. A pair degenerated between split tails keeps the tail voltage at rest and is the next candidate, which changes the CMFB's topology. The case stays on the open list.
+
+Stiff p-well diode
+------------------
+
+After the follower moved into its own p-well, its junction to the deep n-well was added with the combined library's ``diode_pw2dn``. That subcircuit gives the diode a series resistance of 900e-12 ohm m2 divided by its area, a fraction of an ohm on a node with femtofarads, and one trim step took 62 s instead of 3.8 s at ff_cold. The kit's ``diode_pw2dn_noresistor`` model, wrapped in ``spice/well_diode.spice`` like the n-well diode, has the same junction without the resistance.

@@ -51,9 +51,10 @@ def main(arguments=None):
             raise trim_bench.BenchError(f"{library} is missing")
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        well = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics", "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice")
+        parasitics = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics")
+        wells = [parasitics / f"sky130_fd_pr__model__parasitic__diode_{kind}.model.spice" for kind in ("ps2nw", "pw2dn_noresistor")]
         header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n'
-                          f'.include "{root / "spice" / "well_diode.spice"}"\n.include "{well}"\n')
+                          f'.include "{root / "spice" / "well_diode.spice"}"\n' + "".join(f'.include "{well}"\n' for well in wells))
         netlists = [header, *leaf_netlists(root, folder), trim_bench.top_level(root)]
         includes = [f'.include "{path}"' for path in netlists]
 

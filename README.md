@@ -53,18 +53,18 @@ Each output must be loaded with 1 pF, wiring and next stage included. The trim r
 
 ## Results
 
-The figures below come from `signoff sim signoff/gistel.toml op ac top noise thd pseudores stb pseudores_swing` and `signoff sim signoff/gistel.toml trim` on this revision, with `ota` and `biasgen` extracted from their layouts and the other blocks from their schematics. The core figures come from `signoff run signoff/core.toml`, where both blocks are extracted. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (125 C, 1.98 V). The crossing is ff at 125 C and 1.62 V.
+The figures below come from `signoff sim signoff/gistel.toml op ac top noise thd pseudores stb pseudores_swing trim` on this revision, with `ota` and `biasgen` extracted from their layouts and the other blocks from their schematics. The core figures come from `signoff run signoff/core.toml`, where both blocks are extracted. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (125 C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (125 C, 1.98 V). The crossing is ff at 125 C and 1.62 V.
 
 | figure | bench | limit | source | tt | worst corner |
 | --- | --- | --- | --- | --- | --- |
 | gain from power-up, 10 kHz | top | 20.0 +/- 0.3 dB | extracted core | 19.97 dB | 19.97 dB (ff_cold) |
 | start-up | top | at most 1000 us | extracted core | 12.0 us | 14.0 us (ss_cold) |
 | gain at 10 kHz | ac | 20.0 +/- 0.3 dB | extracted core | 19.97 dB | 19.97 dB (tt), 20.00 dB at the crossing |
-| output common-mode error, 30 mismatch samples | op | at most 50 mV | extracted core | 25.5 mV | |
-| output offset, sigma of 30 samples (project row) | op | at most 7 mV | extracted core | 1.03 mV | 2.08 mV (ff_cold) |
+| output common-mode error, 30 mismatch samples | op | at most 50 mV | extracted core | 25.2 mV | |
+| output offset, sigma of 30 samples (project row) | op | at most 7 mV | extracted core | 1.47 mV | 2.22 mV (ff_cold) |
 | OTA input against output common mode (project row) | op | at most 50 mV | extracted core | 1.0 mV | 10.7 mV (ff_cold) |
 | supply current at code 31 | op | at most 120 uA | extracted core | 72.4 uA | |
-| output offset, 3 sigma of 30 samples | op | reported | extracted core | 3.2 mV | |
+| output offset, 3 sigma of 30 samples | op | reported | extracted core | 4.6 mV | |
 | trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | extracted core | 1.008 MHz (code 12) | 1.011 MHz (ff, code 12) |
 | bandwidth with the code held | trim | 0.6 to 1.6 MHz | extracted core | 1.008 MHz | 0.794 MHz (ss_hot) |
 | differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | extracted core | 89.4 deg | 89.3 deg (ff_cold) |
@@ -72,14 +72,15 @@ The figures below come from `signoff sim signoff/gistel.toml op ac top noise thd
 | THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | extracted core | -87.3 dB | -73.0 dB (ss_hot), -67.5 dB at the crossing |
 | input noise, 1 kHz to 1 MHz | noise | at most 80 uV | extracted core | 35.4 uV | 43.4 uV (ff_hot) |
 | pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | schematic | 496 Gohm | 4.87 Gohm (ff_hot) |
-| quiet node shift under a full-swing tone (project row) | pseudores_swing | at most 20 mV | schematic | 0.02 mV | 8.9 mV (ff_cold) |
+| quiet node shift under a full-swing tone (project row) | pseudores_swing | at most 20 mV | schematic | 0.01 mV | 8.9 mV (ff_cold) |
+| output common-mode shift under a full-swing tone | thd | none | extracted core | -20.3 mV | -44.0 mV (ss_cold), open |
 | OTA open-loop gain, outputs at 1.0 V (core row) | ota_open | at least 70 dB | extracted | 73.3 dB | 71.0 dB (ss_hot) |
 | OTA open-loop gain, outputs 0.4 V apart (core stretch row) | ota_open | at least 70 dB | extracted | 72.4 dB | 63.0 dB (ss_hot) |
 | least vds - vdsat set by the bias, full swing (core row) | bias | at least 50 mV | extracted | 68.8 mV | 56.8 mV (ss_cold) |
 | OTA area | layout | | | 3051 um2 | |
 | biasgen area | layout | | | 1539 um2 | |
 
-Every row of the specification and every project row is met at every corner with the core extracted. The passives crossed against the transistors (slow transistors with low res and cap, fast with high, at 125 C and -40 C) were run once outside CI on a scratch configuration (`signoff sim` of `op`, `ac` and `thd`): gain 19.97 to 19.99 dB, THD -71.8 to -89.4 dB (-68.1 dB for fast transistors with high passives at 125 C and 1.62 V), OTA input against output common mode at most 10.7 mV, supply current at most 79.0 uA. The open list, `signoff/pending`, holds the parts not built yet (the Verilog-A model, the trim register and its flow, the datasheet and two planted faults).
+Every row of the specification and every project row is met at every corner with the core extracted. The passives crossed against the transistors (slow transistors with low res and cap, fast with high, at 125 C and -40 C) were run once outside CI on a scratch configuration (`signoff sim` of `op`, `ac` and `thd`): gain 19.97 to 19.99 dB, THD -71.8 to -89.4 dB (-68.1 dB for fast transistors with high passives at 125 C and 1.62 V), OTA input against output common mode at most 10.7 mV, supply current at most 79.0 uA. The open list, `signoff/pending`, holds the parts not built yet (the Verilog-A model, the trim register and its flow, the datasheet and two planted faults) and two findings of the design review that no row judges. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls by up to 44 mV (ss_cold, printed by `thd` as `cm_shift_mv`). No bench yet covers recovery from an overload that leaves the OTA inputs low while `rst` is released. `doc/design_review.rst` lists every finding with the run that covers it.
 
 Benches that no row holds: `headroom` prints the least vds - vdsat of each stack's devices over a full-swing tone and needs `signoff sim signoff/gistel.toml headroom --schematic` (least 56.7 mV, the OTA loads at ss_cold; every device at least 50 mV at the five corners and the crossing). `startup` powers the circuit up from a 500 us supply ramp (322 us at ss_cold). The `pseudores` and `pseudores_swing` benches, which hold project rows, measure one pseudo-resistor alone.
 
