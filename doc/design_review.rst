@@ -123,7 +123,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - After this review the two feed devices were given wells on their outer ends (P1). That change was checked by the project's runs only, not by a further reviewer.
      - ``pseudores_swing`` (12 ms): at most 8.9 mV at the five corners (ff_cold). Met.
    * - Q3
-     - With the PMOS cascode wells on ``vdd`` their |Vth| rises by 40 to 67 mV, which the ``vcasp`` diode on ``vdd`` does not copy. The loads keep 53 to 72 mV above vdsat, and the OTA gain at full swing is 64.9 dB at ff, 125 C, 1.62 V.
+     - With the PMOS cascode wells on ``vdd`` their \|Vth\| rises by 40 to 67 mV, which the ``vcasp`` diode on ``vdd`` does not copy. The loads keep 53 to 72 mV above vdsat, and the OTA gain at full swing is 64.9 dB at ff, 125 C, 1.62 V.
      - major
      - None in this revision. A ``vcasp`` diode standing on a load replica needs ``vcmfb`` in ``biasgen``, a port and layout change left for the next revision. Every device keeps 50 mV, and the full-swing gain is a stretch row of the core configuration.
      - ``headroom --schematic``: loads at least 56.7 mV (ss_cold). ``ota_open`` in ``signoff run signoff/core.toml``: 70.97 dB at rest and 63.0 dB at full swing at ss_hot (stretch, missed).

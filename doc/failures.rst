@@ -77,7 +77,7 @@ The ``thd`` bench first drove a fixed 40 mV differential input. Where the gain f
 CMFB headroom at the hot corners
 --------------------------------
 
-The ``headroom`` bench (schematic, full-swing tone) shows two CMFB devices at or past the edge of saturation. The tail units sit 9 mV below vdsat at ss_hot, because each pair now carries two bias units through W/L = 1/2 devices. The diode's cascode is 0.12 V into triode at ff_hot, where the LVT diode's |Vgs| of about 0.4 V no longer covers the load's drain voltage and the cascode's vdsat. Neither breaks a row yet (common-mode error 18.6 mV, phase margin 65.7 deg at ff_hot), and neither is fixed. Wider pair devices would lift the tails at some cost in common-mode margin.
+The ``headroom`` bench (schematic, full-swing tone) shows two CMFB devices at or past the edge of saturation. The tail units sit 9 mV below vdsat at ss_hot, because each pair now carries two bias units through W/L = 1/2 devices. The diode's cascode is 0.12 V into triode at ff_hot, where the LVT diode's \|Vgs\| of about 0.4 V no longer covers the load's drain voltage and the cascode's vdsat. Neither breaks a row yet (common-mode error 18.6 mV, phase margin 65.7 deg at ff_hot), and neither is fixed. Wider pair devices would lift the tails at some cost in common-mode margin.
 
 This was fixed by the CMFB change under "Common-mode headroom, second attempt" below.
 
@@ -94,7 +94,7 @@ The first reset switches of the third pseudo-resistor sat in a well on the outpu
 Common-mode headroom, second attempt
 ------------------------------------
 
-The CMFB diode cascodes were removed, because the LVT diode's |Vgs| at ff_hot does not cover a cascode's vdsat and the load's drain voltage together. The CMFB pairs are now ``nfet_01v8_lvt`` W/L = 2/2, which lifts the tails. ``headroom --schematic`` gives the CMFB tails 66 mV above vdsat at ss_hot, and the pairs 0.46 V at ss_cold. Without the diode cascodes the diode no longer copies the load's drain voltage, and the worst common-mode error of 30 samples at tt is 25.5 mV (``op``, extracted OTA and bias).
+The CMFB diode cascodes were removed, because the LVT diode's \|Vgs\| at ff_hot does not cover a cascode's vdsat and the load's drain voltage together. The CMFB pairs are now ``nfet_01v8_lvt`` W/L = 2/2, which lifts the tails. ``headroom --schematic`` gives the CMFB tails 66 mV above vdsat at ss_hot, and the pairs 0.46 V at ss_cold. Without the diode cascodes the diode no longer copies the load's drain voltage, and the worst common-mode error of 30 samples at tt is 25.5 mV (``op``, extracted OTA and bias).
 
 OTA gain below the plan
 -----------------------
