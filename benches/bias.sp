@@ -1,21 +1,7 @@
 * margins that the bias sets in the ota, from node voltages and bench-side replica devices
 .param swing=0
 
-xbias vdd 0 im vocm vtail vcasn vcasp biasgen
-xota vdd 0 vip vin voutp voutn vcmfb vtail vcasn vcasp ota
-
-vsupply vdd 0 {vdd}
-vvocm vocm 0 1.0
-iim im 0 10u
-
-* unity feedback at dc, the series sources set the differential output
-lfbp voutn fbp 1e12
-vswp fbp vip {swing/2}
-lfbn voutp fbn 1e12
-vswn fbn vin {-swing/2}
-
-* ideal common-mode servo on the load gates, in place of the cmfb
-bservo vcmfb 0 v = 0.9 + 20*((v(voutp)+v(voutn))/2 - v(vocm))
+.include core_fixture.inc
 
 * replicas of the voutn half, each copying its device's four terminals
 * so that the kit model gives the vdsat of the drawn device's bias

@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - A cascode gate at one threshold plus two vdsat leaves the cascoded devices in triode through body effect, and the OTA gain falls to 45 to 58 dB.
      - serious
      - Each cascode diode is sized for about 0.1 V of margin. The NMOS cascode diode stands on a replica of the tail node made by an input device at ``vocm``. The PMOS cascodes were first placed in wells on their sources. They now sit in the loads' well on ``vdd`` (Q1 below), and their ``vcasp`` diode is 6/4 so that it tracks their length, with the body effect taken into the margin.
-     - ``headroom --schematic`` at the five corners and the crossing: least vds - vdsat 56.7 mV (OTA loads at ss_cold). ``bias`` in ``signoff run signoff/core.toml``: 56.8 mV at ss_cold. ``ota_open`` there: 70.97 dB at ss_hot and 72.3 to 73.3 dB elsewhere. Met.
+     - ``headroom --schematic`` at the five corners and the crossing: least vds - vdsat 56.7 mV (OTA loads at ss_cold). ``bias`` in ``signoff run signoff/core.toml``: 56.0 mV at ss_cold. ``ota_open`` there: 70.97 dB at ss_hot and 72.3 to 73.3 dB elsewhere. Met.
    * - 4
      - The NMOS stack runs out of headroom at the hot corners, which sends THD at ff_hot to -45 to -50 dB.
      - serious

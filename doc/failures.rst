@@ -110,7 +110,7 @@ The design now uses PMOS cascodes 60/4 (lower vdsat) with wells on ``vdd``, a ``
 Core bench vectors
 ------------------
 
-The first ``ota_open`` deck set ``gain_db`` inside its loop over the three output points. ngspice keeps a vector in the plot of the analysis that made it, so the value was gone after the next ``ac``, and the deck stopped with "gain_db is not available". The gains now pass between iterations as control variables.
+The first ``ota_open`` deck set ``gain_db`` inside its loop over the three output points. ngspice keeps a vector in the plot of the analysis that made it, so the value was gone after the next ``ac``, and the deck stopped with "gain_db is not available". The gains now pass between iterations as control variables. The first ``pseudores_swing`` printed the shift of ``quiet`` with its sign, so a downward shift of any size would have met the row's lone maximum. It now prints the magnitude as ``quiet_shift_mv`` and the signed value as ``quiet_move_mv``.
 
 Rectification in the pseudo-resistor feed
 -----------------------------------------

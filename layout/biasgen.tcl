@@ -116,24 +116,20 @@ dict for {net y} $pmos_buses {
 }
 
 # nmos row: m6 m2 m7 m6 between dummies, then m4 and m5
-place biasgen_nmos_unit 3.0 $nmos_row $nmos_buses {vss vss} vss
-place biasgen_nmos_unit 8.2 $nmos_row $nmos_buses {vss replica} vtail
-place biasgen_nmos_unit 13.4 $nmos_row $nmos_buses {vss vtail} vtail
-place biasgen_nmos_unit 18.6 $nmos_row $nmos_buses {vss vcasp} vtail
-place biasgen_nmos_unit 23.8 $nmos_row $nmos_buses {vss replica} vtail
-place biasgen_nmos_unit 29.0 $nmos_row $nmos_buses {vss vss} vss
+set x 3.0
+foreach drain {vss replica vtail vcasp replica vss} {
+    place biasgen_nmos_unit $x $nmos_row $nmos_buses [list vss $drain] [expr {$drain eq "vss" ? "vss" : "vtail"}]
+    set x [expr {$x + 5.2}]
+}
 place biasgen_nmos_cascode 34.2 $nmos_row $nmos_buses {replica vcasn} vcasn
 place biasgen_nmos_replica 42.0 $nmos_row $nmos_buses {vdd replica vdd replica vdd} {vocm vocm vocm vocm}
 
 # pmos row: m0 m1 m0 m0 m3 m0 between dummies, then m8
-place biasgen_pmos_unit 3.0 $pmos_row $pmos_buses {vdd vdd} vdd
-place biasgen_pmos_unit 6.2 $pmos_row $pmos_buses {vdd im} im
-place biasgen_pmos_unit 9.4 $pmos_row $pmos_buses {vdd vtail} im
-place biasgen_pmos_unit 12.6 $pmos_row $pmos_buses {vdd im} im
-place biasgen_pmos_unit 15.8 $pmos_row $pmos_buses {vdd im} im
-place biasgen_pmos_unit 19.0 $pmos_row $pmos_buses {vdd vcasn} im
-place biasgen_pmos_unit 22.2 $pmos_row $pmos_buses {vdd im} im
-place biasgen_pmos_unit 25.4 $pmos_row $pmos_buses {vdd vdd} vdd
+set x 3.0
+foreach drain {vdd im vtail im im vcasn im vdd} {
+    place biasgen_pmos_unit $x $pmos_row $pmos_buses [list vdd $drain] [expr {$drain eq "vdd" ? "vdd" : "im"}]
+    set x [expr {$x + 3.2}]
+}
 place biasgen_pmos_diode 30.4 $pmos_row $pmos_buses {vdd vcasp} vcasp
 
 # taps and well

@@ -76,7 +76,7 @@ The figures below come from `signoff sim signoff/gistel.toml op ac top noise thd
 | output common-mode shift under a full-swing tone | thd | none | extracted core | -20.3 mV | -44.0 mV (ss_cold), open |
 | OTA open-loop gain, outputs at 1.0 V (core row) | ota_open | at least 70 dB | extracted | 73.3 dB | 71.0 dB (ss_hot) |
 | OTA open-loop gain, outputs 0.4 V apart (core stretch row) | ota_open | at least 70 dB | extracted | 72.4 dB | 63.0 dB (ss_hot) |
-| least vds - vdsat set by the bias, full swing (core row) | bias | at least 50 mV | extracted | 68.8 mV | 56.8 mV (ss_cold) |
+| least vds - vdsat set by the bias, full swing (core row) | bias | at least 50 mV | extracted | 68.7 mV | 56.0 mV (ss_cold) |
 | OTA area | layout | | | 3051 um2 | |
 | biasgen area | layout | | | 1539 um2 | |
 
