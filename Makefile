@@ -6,10 +6,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 # the klayout module lives in the flow's own python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC := build/logic/trim_reg.spice
 
-.PHONY: all netlists layouts pictures schematics check-schematics test signoff check gain rtbw clean
+.PHONY: all netlists logic layouts pictures schematics check-schematics test signoff check gain extracted rtbw plots clean
 
-all: build/cells.spice $(LAYOUTS)
+all: build/cells.spice $(LOGIC) $(LAYOUTS)
 
 schematics:
 	$(PYTHON) xschem/draw.py
@@ -21,6 +24,17 @@ $(NETLISTS) &: xschem/*.sch xschem/*.sym xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh $(CELLS)
 
 netlists: $(NETLISTS)
+
+# trim register as gates on the kit's cell netlists, for the whole-circuit bench
+build/logic/trim_reg.json: rtl/trim_reg.sv
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $<; synth -top trim_reg -flatten; \
+		dfflibmap -liberty $(HD_LIBERTY); abc -liberty $(HD_LIBERTY); opt_clean -purge; stat; write_json $@"
+
+$(LOGIC): build/logic/trim_reg.json gistel/gate_netlist.py
+	$(PYTHON) -m gistel.gate_netlist $< --top trim_reg --library $(HD_SPICE) --output $@
+
+logic: $(LOGIC)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -40,22 +54,45 @@ build/cells.spice: $(NETLISTS)
 test: build/cells.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/cells.spice $(LAYOUTS)
+signoff: build/cells.spice $(LOGIC) $(LAYOUTS)
 	signoff run signoff/gistel.toml
 
 # the project's test command: unit tests, the open list, then the sign-off verdict as the last line
-check: check-schematics build/cells.spice $(LAYOUTS)
+check: check-schematics build/cells.spice $(LOGIC) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-gain: build/cells.spice $(LAYOUTS)
+gain: build/cells.spice $(LOGIC) $(LAYOUTS)
 	signoff sim signoff/gistel.toml top --corner tt
 
-rtbw: build/cells.spice $(LAYOUTS)
+extracted: build/cells.spice $(LAYOUTS)
 	signoff extract signoff/core.toml $(DRAWN)
+
+rtbw: extracted
 	$(PYTHON) -m gistel.fit_product
+
+# doc/closed_loop.png, doc/bandwidth_code.png and doc/input_noise.png, committed
+plots: extracted
+	$(PYTHON) -m gistel.plots
 
 clean:
 	rm -rf build
+
+# trim_reg through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow_bench.py
+
+# behavioural ota for the model bench, loaded by ngspice with pre_osdi
+build/model/gistel_ota.osdi: model/gistel_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+all check signoff: build/model/gistel_ota.osdi
+
+# thd of the model against amplitude and frequency at tt and ss_hot, into doc/model_sweeps.csv
+.PHONY: model-sweeps
+model-sweeps: build/cells.spice $(LAYOUTS) build/model/gistel_ota.osdi
+	$(PYTHON) -m model.sweeps --corners tt ss_hot --csv doc/model_sweeps.csv --png doc/thd_amplitude.png

@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R3
      - It is undefined whether ``sle`` copies the register before or after that edge's shift.
      - serious
-     - The rule is written into the open item for ``trim_reg``: an edge with ``sle`` high copies the five bits already held and does not shift.
-     - Not built yet, listed.
+     - ``rtl/trim_reg.sv`` takes the rule: an edge with ``sle`` high copies the five bits already held and does not shift, so a write is five data edges and one load edge. The self-checking bench writes code 16, loads after three data edges and loads with no data edges. The planted fault ``load_edge_shifts`` (a load edge that also shifts) is caught by it.
+     - ``logic``: 0 failures in 10556 checks, 0 unknown outputs after reset. ``top`` writes code 12 through the gate-level register, and the project row ``trim_write`` holds the difference between the written and the held code to 0 at every corner. Met.
    * - R4
      - The port table allowed any load up to 1 pF, but the bandwidth needs 1 pF.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - Q1
      - The CMFB pairs (LVT 2/2) keep 12 to 42 % of their gm at 0.2 V of input, so at the peaks of a full-swing output the common-mode loop is out of action and the output common mode drifts down (mean 0.937 V at ss_cold in the reviewer's tone run).
      - major
-     - None in this revision. Longer, narrower LVT pairs (1/4 and 0.5/4, on copies) widened the range but put the CMFB tails into triode, and the static common-mode error at ss_cold grew to 68 and 197 mV. A pair degenerated between split tails, which costs no headroom at rest, changes the CMFB's topology and is left for the next revision. ``thd`` now prints the common-mode shift under the tone, and the case is on the open list.
-     - ``thd``: common-mode shift -20.3 mV at tt and -44.0 mV at ss_cold (-2.6 mV at ff_hot). Open, listed.
+     - None. Longer, narrower LVT pairs (1/4 and 0.5/4, on copies) widened the range but put the CMFB tails into triode, and the static common-mode error at ss_cold grew to 68 and 197 mV. Pairs degenerated between split tails (third attempt, on a copy) kept the tails but cut the gain ahead of the diodes, and the static error grew to 43 to 89 mV, 78.7 mV over 30 mismatch samples at the least degeneration. The trade is set by the diode-loaded CMFB, so the case is listed as out of reach in this topology. ``thd`` prints the common-mode shift under the tone.
+     - ``thd``: common-mode shift -20.3 mV at tt and -44.0 mV at ss_cold (-2.6 mV at ff_hot), inside the specification's 50 mV. Out of reach, listed.
    * - Q2
      - With only the follower moved into its own well, the feed still rectified a full-swing output (feed node +35 to +61 mV, ``quiet`` +24 mV at ff, 125 C, 1.62 V and +48 mV at ss_cold after 4 ms).
      - major
@@ -135,8 +135,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - Q5
      - Started with ``rst`` low and the OTA inputs low, the outputs sit at ``vdd`` for over 1 ms at ss_cold, because the input pair is off and only the pseudo-resistors can raise the inputs.
      - minor
-     - None. The chip's power-on reset holds ``rst`` through the supply ramp, and the benches start that way. No bench has an overload-recovery case yet, and the case is on the open list.
-     - ``top`` at ss_cold: start-up 14.0 us with ``rst`` held. Open, listed.
+     - None in the circuit. The chip's power-on reset holds ``rst`` through the supply ramp, and an overload is cleared by a ``rst`` pulse with the input at rest. The ``overload`` bench pulls both inputs toward ground (the OTA inputs fall to about 0.35 V and the outputs rise to ``vdd``) and then gives a 10 us pulse. The project row ``overload_recovery`` holds the time from the start of the pulse until both common modes and the differential output stay within 50 mV of their final values to 1 ms.
+     - ``overload``: 0.15 us at tt, 0.70 us at ss_cold. Met.
    * - Q6
      - The follower's p-well and deep n-well junctions were missing from the netlist.
      - minor

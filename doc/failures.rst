@@ -131,9 +131,20 @@ The CMFB pairs (``nfet_01v8_lvt`` 2/2 at 2.5 uA) keep only 12 to 42 % of their g
 1. Pairs of 1/4. The drift at ss_cold fell from -44 to -23 mV, but the larger Vgs put the CMFB tails into triode, the static common-mode error at ss_cold rose to 68 mV and THD at ss_hot to -56.2 dB.
 2. Pairs of 0.5/4. The tails went further into triode, and the static error at ss_cold reached 197 mV.
 
-With the output common mode at 1.0 V and an NMOS pair on a bias-unit tail, a wider range by sizing costs the tails their headroom at 1.62 V. A pair degenerated between split tails keeps the tail voltage at rest and is the next candidate, which changes the CMFB's topology. The case stays on the open list.
+With the output common mode at 1.0 V and an NMOS pair on a bias-unit tail, a wider range by sizing costs the tails their headroom at 1.62 V. A pair degenerated between split tails keeps the tail voltage at rest and was the third attempt.
+
+3. Each pair's tail split into one bias unit under each device, with a ``res_high_po_0p35`` resistor between the two sources, on a copy of the design with the CMFB netlist edited (``op`` and ``thd`` at ss_cold, extracted core). At L = 100 um (about 90 kOhm) the drift under the tone fell to -6.5 mV but the static common-mode error rose to 88.7 mV. At L = 50 um it was -9.6 and 61.2 mV, and at L = 20 um -22.1 and 43.1 mV, which grew to 78.7 mV over 30 mismatch samples against the specification's 50 mV.
+
+The drift and the static error trade against each other in every form of this CMFB, because the pairs work into diodes whose current sets the load gates. The gain from the output common mode to ``vcmfb`` is the pairs' gm over the diodes' gm, and a pair that stays linear over 0.2 V has at most a quarter of the gm per ampere of the present one, so the static error, which is a current mismatch between the tail and the loads over that gain, grows by the same factor. A CMFB with gain ahead of the load gates would remove the trade, at the cost of a second loop to compensate. The drift (-44.0 mV at ss_cold, ``cm_shift_mv`` of ``thd``) stays inside the specification's 50 mV common-mode limit, and THD is -73.0 dB at its worst corner (ss_hot). The case stays on the open list as out of reach in this topology.
 
 Stiff p-well diode
 ------------------
 
 After the follower moved into its own p-well, its junction to the deep n-well was added with the combined library's ``diode_pw2dn``. That subcircuit gives the diode a series resistance of 900e-12 ohm m2 divided by its area, a fraction of an ohm on a node with femtofarads, and one trim step took 62 s instead of 3.8 s at ff_cold. The kit's ``diode_pw2dn_noresistor`` model, wrapped in ``spice/well_diode.spice`` like the n-well diode, has the same junction without the resistance.
+
+Register write through the gate-level cells
+-------------------------------------------
+
+The first whole-circuit run with the gate-level register held code 4 at ss_cold and 31 at ff_cold after a write of 12, while the gain rows were met. The bench drove ``sclk`` with 2 ns edges, beyond the cells' 1.5 ns maximum transition, and changed ``sdi`` and ``sle`` together with the falling clock edge. During the falling edge the master and slave latches of ``dfrtp_1`` were both partly open, and the new data ran through to the output. With 1 ns edges, as the specification's bench drives inputs, the same write failed at tt instead (code 28).
+
+The kit's cell netlist has no junction areas. The same three cells extracted from the kit's layout by Magic, with their junction areas and wiring capacitance, held the code at tt with 1 ns edges (one run on a copy of the deck), so the race belongs to the netlist more than to the cells. signoff supplies the kit's netlist for every kit cell in a deck, so the bench now changes ``sdi`` and ``sle`` a quarter period after each falling edge of ``sclk``, with 1 ns edges, and the datasheet asks for the same. ``top`` also prints the difference between the written and the held code for the project row ``trim_write``: 0 at tt, ss_cold and ff_cold (``signoff sim signoff/gistel.toml top --corner C``).

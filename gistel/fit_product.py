@@ -32,6 +32,23 @@ def leaf_netlists(root, folder):
     return [others, *drawn]
 
 
+def write_header(folder, corner, root=None):
+    """Models, corner, supply and the well diodes, as signoff's header gives them."""
+    root = root or Path.cwd().resolve()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise trim_bench.BenchError("$PDK_ROOT is not set")
+    library = Path(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not library.exists():
+        raise trim_bench.BenchError(f"{library} is missing")
+    header = folder / "header.spice"
+    parasitics = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics")
+    wells = [parasitics / f"sky130_fd_pr__model__parasitic__diode_{kind}.model.spice" for kind in ("ps2nw", "pw2dn_noresistor")]
+    header.write_text(f'.lib "{library}" {corner["process"]}\n.temp {corner["temp"]}\n.param vdd={corner["vdd"]}\n'
+                      f'.include "{root / "spice" / "well_diode.spice"}"\n' + "".join(f'.include "{well}"\n' for well in wells))
+    return header
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m gistel.fit_product",
                                      description="Fits the rise-time-bandwidth product at tt, 27 C, 1.8 V and the mid code.")
@@ -43,18 +60,8 @@ def main(arguments=None):
     folder = (root / options.dir).resolve()
     output = root / options.output
     try:
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise trim_bench.BenchError("$PDK_ROOT is not set")
-        library = Path(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-        if not library.exists():
-            raise trim_bench.BenchError(f"{library} is missing")
         folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        parasitics = Path(pdk, "sky130A", "libs.tech", "ngspice", "parasitics")
-        wells = [parasitics / f"sky130_fd_pr__model__parasitic__diode_{kind}.model.spice" for kind in ("ps2nw", "pw2dn_noresistor")]
-        header.write_text(f'.lib "{library}" {CORNER["process"]}\n.temp {CORNER["temp"]}\n.param vdd={CORNER["vdd"]}\n'
-                          f'.include "{root / "spice" / "well_diode.spice"}"\n' + "".join(f'.include "{well}"\n' for well in wells))
+        header = write_header(folder, CORNER)
         netlists = [header, *leaf_netlists(root, folder), trim_bench.top_level(root)]
         includes = [f'.include "{path}"' for path in netlists]
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from gistel import loop
-from gistel.trim_bench import BenchError, code_parameters, fixture, run_ngspice, signoff_files, top_level
+from gistel.trim_bench import BenchError, code_parameters, fixture, read_table, run_ngspice, signoff_files, top_level
 
 CODES = (0, 12, 31)
 # injections per side: (voltage p, voltage n, current p, current n)
@@ -54,14 +54,7 @@ def deck(includes, code):
 
 
 def read_run(path):
-    if not path.exists():
-        raise BenchError(f"ngspice wrote no {path}")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} can't be read: {error}") from None
-    if table.shape[1] != 13 or table.shape[0] < 10:
-        raise BenchError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not 13 and 10 or more")
+    table = read_table(path, 13)
     frequency = table[:, 0]
     pairs = table[:, 1::2] + 1j * table[:, 2::2]
     drive_p, drive_n, load_p, load_n, probe_p, probe_n = pairs.T

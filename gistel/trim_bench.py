@@ -131,6 +131,21 @@ def read_columns(path):
     return table[:, 0], table[:, -1]
 
 
+def read_table(path, columns):
+    """A wrdata table with vector names, checked for its width and for numbers."""
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path}")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} can't be read: {error}") from None
+    if table.shape[1] != columns or table.shape[0] < 10:
+        raise BenchError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not {columns} and 10 or more")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+    return table
+
+
 def read_product(root):
     path = root / "gistel" / "rtbw.json"
     try:
@@ -187,6 +202,14 @@ def signoff_files():
     return header, netlist, folder
 
 
+def at_trim_conditions(includes):
+    """The header, then 27 C and 1.8 V, then the rest."""
+    # ngspice takes the last .temp and the last .param of a name, so the overrides follow the header.
+    # Spare parameters follow a twice-defined name, as in signoff's own decks.
+    overrides = [".param vdd=1.8", ".temp 27", ".param " + " ".join(f"trim_spare{n}=0" for n in range(20))]
+    return includes[:1] + overrides + includes[1:]
+
+
 def main():
     root = Path.cwd().resolve()
     try:
@@ -195,11 +218,7 @@ def main():
         product = read_product(root)
 
         # trim at 27 C and 1.8 V
-        # The overrides follow the header because ngspice takes the last .temp and the last .param
-        # of a name. Spare parameters follow a twice-defined name, as in signoff's own decks.
-        overrides = [".param vdd=1.8", ".temp 27", ".param " + " ".join(f"trim_spare{n}=0" for n in range(20))]
-        includes = includes[:1] + overrides + includes[1:]
-        rises = rise_times(includes, trim.CODES, folder)
+        rises = rise_times(at_trim_conditions(includes), trim.CODES, folder)
         code = trim.choose_code_from_rise(rises, product)
         with open(folder / "codes.csv", "w") as table:
             table.write("code,rise_ns,bw_estimate_mhz\n")
@@ -207,8 +226,7 @@ def main():
                 table.write(f"{entry},{rise * 1e9:.4f},{trim.bandwidth(rise, product) / 1e6:.5f}\n")
 
         # bandwidth at the corner
-        corner = [line for line in includes if line not in overrides]
-        bandwidth = corner_bandwidth(corner, code, folder)
+        bandwidth = corner_bandwidth(includes, code, folder)
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

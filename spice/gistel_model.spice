@@ -1,0 +1,52 @@
+* gistel with the behavioural ota in place of the ota and cmfb transistors
+* the bench that includes this file defines the card ota_model and loads gistel_ota.osdi
+.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 rst vdd vss
+
+* input capacitors, ten 200 fF units a side, top plates on the ota inputs
+xcinp0 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp1 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp2 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp3 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp4 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp5 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp6 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp7 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp8 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinp9 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn0 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn1 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn2 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn3 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn4 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn5 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn6 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn7 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn8 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* feedback capacitors, one unit, bottom plates on the outputs
+xcfp xp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcfn xn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* feedback resistors and reset
+xrp outn xp rst vtail vdd vss pseudores
+xrn outp xn rst vtail vdd vss pseudores
+
+* model of the ota with its cmfb, and the bias that the pseudo-resistors share
+nota xp xn outp outn vocm vdd vss ota_model
+xbias vdd vss im vocm vtail vcasn vcasp biasgen
+xtrim vdd vss iref im trim4 trim3 trim2 trim1 trim0 trim_mirror
+
+* estimated wire loads, as in gistel.spice less the cmfb line
+cwinp inp vss 30f
+cwinn inn vss 30f
+cwoutp outp vss 15f
+cwoutn outn vss 15f
+cwxp xp vss 5f
+cwxn xn vss 5f
+cwvtail vtail vss 10f
+cwvcasn vcasn vss 10f
+cwvcasp vcasp vss 10f
+cwim im vss 20f
+
+.ends gistel

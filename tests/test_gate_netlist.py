@@ -1,0 +1,57 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from gistel import gate_netlist
+
+CASES = Path(__file__).parent / "cases"
+
+
+def design():
+    return json.loads((CASES / "gate_netlist.json").read_text())
+
+
+def cells():
+    return gate_netlist.kit_cells(CASES / "gate_cells.spice")
+
+
+def test_ports_most_significant_bit_first():
+    lines = gate_netlist.convert(design(), "toggle", cells())
+    assert lines[0] == ".subckt toggle clock reset_n state1 state0 vdd vss"
+
+
+def test_pins_follow_each_cell_own_order():
+    lines = gate_netlist.convert(design(), "toggle", cells())
+    flop = next(line.split() for line in lines if line.endswith("sky130_fd_sc_hd__dfrtp_1"))
+    assert flop[1:-1] == ["vss", "vdd", "vdd", "vss", "clock", "net6", "reset_n", "state0"]
+    inverters = [line.split() for line in lines if line.endswith("sky130_fd_sc_hd__inv_1")]
+    assert sorted(inverter[1:-1] for inverter in inverters) == [
+        ["net6", "vss", "vss", "vdd", "vdd", "state1"],
+        ["state0", "vss", "vss", "vdd", "vdd", "net6"],
+    ]
+
+
+def test_used_cells_are_appended_once():
+    lines = gate_netlist.convert(design(), "toggle", cells())
+    headers = [line for line in lines if line.lower().startswith(".subckt sky130")]
+    assert len(headers) == 2
+
+
+def test_unknown_cell_fails():
+    netlist = design()
+    netlist["modules"]["toggle"]["cells"]["$auto$copy"]["type"] = "sky130_fd_sc_hd__buf_1"
+    with pytest.raises(gate_netlist.NetlistError, match="buf_1"):
+        gate_netlist.convert(netlist, "toggle", cells())
+
+
+def test_constant_pin_fails():
+    netlist = design()
+    netlist["modules"]["toggle"]["cells"]["$auto$copy"]["connections"]["A"] = ["0"]
+    with pytest.raises(gate_netlist.NetlistError, match="constant"):
+        gate_netlist.convert(netlist, "toggle", cells())
+
+
+def test_missing_module_fails():
+    with pytest.raises(gate_netlist.NetlistError, match="absent"):
+        gate_netlist.convert(design(), "absent", cells())
