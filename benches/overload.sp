@@ -1,7 +1,7 @@
 * gistel after an input overload: both inputs pulled toward ground, then a reset pulse
 .include ../spice/gistel.spice
 .include fixture.inc
-.param code=12 overload=20u pulse=100u width=10u edge=2n
+.param code=12 overload=20u pulse=100u width=10u edge=1n
 
 vsupply vdd 0 {vdd}
 vrst rst 0 pwl(0 0 {pulse} 0 {pulse+edge} {vdd} {pulse+width} {vdd} {pulse+width+edge} 0)
