@@ -12,7 +12,7 @@ vsinn sinn 0 pwl(0 0.9 {overload} 0.9 {overload+edge} 0)
 
 .control
 set num_threads=1
-save outp outn xdut.xp xdut.xn
+save outp outn xdut.xp xdut.xn rst
 tran 50n 400u 0 50n
 
 * overloaded: outputs pinned before the pulse
@@ -32,8 +32,9 @@ let error_in = abs(in_cm - in_cm_end)
 let error_vd = abs(vd - vd_end)
 let worst = error_out*(error_out ge error_in) + error_in*(error_out lt error_in)
 let worst = worst*(worst ge error_vd) + error_vd*(worst lt error_vd)
+meas tran pulse_start when v(rst)=0.9 rise=1
 meas tran settled when worst=0.05 cross=last
-let recovery_us = (settled - 100u)*1e6
+let recovery_us = (settled - pulse_start)*1e6
 print recovery_us
 .endc
 .end

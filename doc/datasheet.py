@@ -43,7 +43,7 @@ def read_values(path):
                 value = float(entry["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: row {entry['row']} has no number ({entry['value']})") from None
-            values[entry["row"]].append((value, entry["where"], entry["unit"], entry["netlist"]))
+            values[entry["row"]].append((value, entry["where"], entry["unit"]))
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values

@@ -256,9 +256,9 @@ Conditions for use
 
 Each output must be loaded with 1 pF, wiring and next stage included. The trim range covers process and this load. A lighter load raises the bandwidth of every code and the crossover of the common-mode loop, so a lighter next stage must be made up with added capacitance.
 
-``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance (seconds at 27 C).
+``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 496 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
 
-An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it. A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
+An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it (review finding Q5, from the reviewer's own deck at ss_cold). A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
 
 The code is written through ``trim_reg`` as five data edges and one load edge. A load edge alone copies the shift register again and does not change it.
 
