@@ -1,4 +1,4 @@
-CELLS := ota biasgen trim_mirror cmfb pseudores
+CELLS := ota biasgen trim_mirror cmfb pseudores feedbias gain_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ota biasgen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -92,7 +92,13 @@ build/model/gistel_ota.osdi: model/gistel_ota.va
 
 all check signoff: build/model/gistel_ota.osdi
 
-# thd of the model against amplitude and frequency at tt and ss_hot, into doc/model_sweeps.csv
+# op over 30 mismatch samples, ac and thd in both settings at sf and fs, -40 and 125 C, 1.62 V, into doc/skew.csv
+.PHONY: skew
+skew: build/cells.spice $(LOGIC) $(LAYOUTS)
+	$(PYTHON) -m gistel.skew --csv doc/skew.csv
+
+# thd of the model against amplitude and frequency at tt and ss_hot in both gain settings, into doc/model_sweeps.csv,
+# three corner and gain runs at a time
 .PHONY: model-sweeps
 model-sweeps: build/cells.spice $(LAYOUTS) build/model/gistel_ota.osdi
-	$(PYTHON) -m model.sweeps --corners tt ss_hot --csv doc/model_sweeps.csv --png doc/thd_amplitude.png
+	$(PYTHON) -m model.sweeps --corners tt ss_hot --gains 0 1 --jobs 3 --csv doc/model_sweeps.csv --png doc/thd_amplitude.png

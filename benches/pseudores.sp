@@ -8,13 +8,14 @@ vout vout 0 1.0
 * follower bias from one bias unit at the nominal current
 ibias vdd vtail 2.5u
 xunit vtail vtail vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed vdd vss vtail vfeed feedbias
 
 * input node left to the block, as in the amplifier
-xdut vout vin rst vtail vdd vss pseudores
+xdut vout vin rst vfeed vdd vss pseudores
 
 * input node forced for the resistance
 vforce vforced 0 1.0
-xforced vout vforced rst vtail vdd vss pseudores
+xforced vout vforced rst vfeed vdd vss pseudores
 
 .control
 set num_threads=1

@@ -9,8 +9,9 @@ vout vout 0 dc 1.0 sin(1.0 0.2 20k)
 * follower bias from one bias unit at the nominal current
 ibias vdd vtail 2.5u
 xunit vtail vtail vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed vdd vss vtail vfeed feedbias
 
-xdut vout vin rst vtail vdd vss pseudores
+xdut vout vin rst vfeed vdd vss pseudores
 
 * the inner nodes start at the dc level, so that the operating point does not land on a wrong root
 .ic v(xdut.quiet)=1 v(xdut.feed)=1 v(xdut.mid1)=1 v(xdut.link)=1 v(xdut.mid2)=1

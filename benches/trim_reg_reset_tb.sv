@@ -10,6 +10,7 @@ module trim_reg_reset_tb;
   logic sle = 1'b0;
   logic rst_n = 1'bx;
   logic sdo;
+  logic gain;
   logic [4:0] trim;
 
   int power_up_unknowns;
@@ -21,6 +22,7 @@ module trim_reg_reset_tb;
       .sle(sle),
       .rst_n(rst_n),
       .sdo(sdo),
+      .gain(gain),
       .trim(trim)
   );
 
@@ -29,6 +31,8 @@ module trim_reg_reset_tb;
     for (int bit_index = 0; bit_index < 5; bit_index++)
       if (trim[bit_index] !== 1'b0 && trim[bit_index] !== 1'b1)
         count++;
+    if (gain !== 1'b0 && gain !== 1'b1)
+      count++;
     if (sdo !== 1'b0 && sdo !== 1'b1)
       count++;
     return count;
@@ -37,7 +41,8 @@ module trim_reg_reset_tb;
   function automatic void count_unknowns(input string step);
     int count = unknown_bits();
     if (count > 0)
-      $display("%0d unknown output bits at %0t ns (%s): trim %b sdo %b", count, $time, step, trim, sdo);
+      $display("%0d unknown output bits at %0t ns (%s): gain %b trim %b sdo %b", count, $time, step, gain, trim,
+               sdo);
     reset_unknowns += count;
   endfunction
 
@@ -50,8 +55,9 @@ module trim_reg_reset_tb;
     sle = 1'b0;
   endtask
 
+  // six data edges, gain first, then one load edge
   task automatic write(input int value);
-    for (int bit_index = 4; bit_index >= 0; bit_index--)
+    for (int bit_index = 5; bit_index >= 0; bit_index--)
       clock(value[bit_index], 1'b0);
     clock(1'b0, 1'b1);
   endtask
@@ -64,11 +70,12 @@ module trim_reg_reset_tb;
     #40 rst_n = 1'b1;
     #10 count_unknowns("reset released");
 
+    // gain 0 trim 5, gain 1 trim 26, a load after one edge, gain 1 trim 31
     write(5);
-    write(26);
+    write(58);
     clock(1'b1, 1'b0);
     clock(1'b0, 1'b1);
-    write(31);
+    write(63);
 
     $display("power_up_unknowns = %0d", power_up_unknowns);
     $display("reset_unknowns = %0d", reset_unknowns);

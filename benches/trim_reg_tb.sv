@@ -3,7 +3,11 @@
 module trim_reg_tb;
 
   localparam time PERIOD = 100ns;
-  localparam int RESET_CODE = 12;
+  localparam int WIDTH = 6;
+  localparam int WORDS = 64;
+  // gain 0 and trim 12
+  localparam int RESET_WORD = 12;
+  localparam int GAIN_BIT = 32;
   localparam int RANDOM_EDGES = 5000;
 
   logic sclk = 1'b0;
@@ -11,6 +15,7 @@ module trim_reg_tb;
   logic sle = 1'b0;
   logic rst_n = 1'b1;
   logic sdo;
+  logic gain;
   logic [4:0] trim;
 
   trim_reg dut (
@@ -19,12 +24,13 @@ module trim_reg_tb;
       .sle(sle),
       .rst_n(rst_n),
       .sdo(sdo),
+      .gain(gain),
       .trim(trim)
   );
 
-  // reference model, newest bit at the bottom
+  // reference model, newest bit at the bottom; a word is gain in bit 5, then trim[4] to trim[0]
   int held;
-  int code;
+  int word;
 
   int failures = 0;
   int checks = 0;
@@ -34,14 +40,14 @@ module trim_reg_tb;
 
   function automatic void model_reset();
     held = 0;
-    code = RESET_CODE;
+    word = RESET_WORD;
   endfunction
 
   function automatic void model_edge(input bit data, input bit load);
     if (load)
-      code = held;
+      word = held;
     else
-      held = (held * 2 + data) % 32;
+      held = (held * 2 + data) % WORDS;
   endfunction
 
   function automatic void fail(input string message);
@@ -52,14 +58,15 @@ module trim_reg_tb;
 
   function automatic void compare(input string step);
     checks++;
-    if (trim !== code[4:0] || sdo !== held[4])
-      fail($sformatf("%s: trim %b sdo %b, model trim %b sdo %b", step, trim, sdo, code[4:0], held[4]));
+    if ({gain, trim} !== word[5:0] || sdo !== held[5])
+      fail($sformatf("%s: gain %b trim %b sdo %b, model gain %b trim %b sdo %b", step, gain, trim, sdo, word[5],
+                     word[4:0], held[5]));
   endfunction
 
-  function automatic void expect_trim(input string step, input int wanted);
+  function automatic void expect_word(input string step, input int wanted);
     checks++;
-    if (trim !== wanted[4:0])
-      fail($sformatf("%s: trim %b, wanted %b", step, trim, wanted[4:0]));
+    if ({gain, trim} !== wanted[5:0])
+      fail($sformatf("%s: gain %b trim %b, wanted gain %b trim %b", step, gain, trim, wanted[5], wanted[4:0]));
   endfunction
 
   // one sclk period, inputs set half a period ahead of the rising edge
@@ -87,15 +94,16 @@ module trim_reg_tb;
     #(PERIOD / 8) compare("reset release");
   endtask
 
+  // six data edges, gain first, then one load edge
   task automatic write(input int value);
-    for (int bit_index = 4; bit_index >= 0; bit_index--)
+    for (int bit_index = WIDTH - 1; bit_index >= 0; bit_index--)
       clock(value[bit_index], 1'b0);
     clock(1'b0, 1'b1);
   endtask
 
-  // sdo shows the bit shifted in five edges earlier
+  // sdo shows the bit shifted in six edges earlier
   task automatic read_back(input int stored, input int next);
-    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+    for (int bit_index = WIDTH - 1; bit_index >= 0; bit_index--) begin
       checks++;
       if (sdo !== stored[bit_index])
         fail($sformatf("read-back bit %0d: sdo %b, wanted %b", bit_index, sdo, stored[bit_index]));
@@ -108,21 +116,23 @@ module trim_reg_tb;
 
     model_reset();
     reset(20ns);
-    expect_trim("after reset", RESET_CODE);
+    expect_word("after reset", RESET_WORD);
 
     // load with no data edges
     clock(1'b0, 1'b1);
-    expect_trim("load of a cleared register", 0);
+    expect_word("load of a cleared register", 0);
 
-    // single writes
+    // single writes: the gain bit alone, the top trim bit alone, none, all
+    write(GAIN_BIT);
+    expect_word("write gain 1 trim 0", GAIN_BIT);
     write(16);
-    expect_trim("write 16", 16);
+    expect_word("write gain 0 trim 16", 16);
     write(0);
-    expect_trim("write 0", 0);
-    write(31);
-    expect_trim("write 31", 31);
+    expect_word("write 0", 0);
+    write(63);
+    expect_word("write gain 1 trim 31", 63);
     clock(1'b0, 1'b1);
-    expect_trim("second load without data", 31);
+    expect_word("second load without data", 63);
 
     // load after three data edges
     write(22);
@@ -130,31 +140,31 @@ module trim_reg_tb;
     clock(1'b0, 1'b0);
     clock(1'b1, 1'b0);
     clock(1'b0, 1'b1);
-    expect_trim("load after three edges", 5'b10101);
+    expect_word("load after three edges", 6'b110101);
 
-    // reset in the middle of a write
-    write(9);
+    // reset in the middle of a write, with gain 1 held
+    write(GAIN_BIT + 9);
     clock(1'b1, 1'b0);
     clock(1'b1, 1'b0);
     reset(30ns);
-    expect_trim("reset during a write", RESET_CODE);
+    expect_word("reset during a write", RESET_WORD);
     clock(1'b0, 1'b1);
-    expect_trim("load after a reset during a write", 0);
-    write(27);
-    expect_trim("write 27 after reset", 27);
+    expect_word("load after a reset during a write", 0);
+    write(GAIN_BIT + 27);
+    expect_word("write gain 1 trim 27 after reset", GAIN_BIT + 27);
 
     // read-back through sdo
-    read_back(27, 6);
+    read_back(GAIN_BIT + 27, 6);
     clock(1'b0, 1'b1);
-    expect_trim("write 6 during read-back", 6);
-    read_back(6, 25);
+    expect_word("write gain 0 trim 6 during read-back", 6);
+    read_back(6, GAIN_BIT + 25);
     clock(1'b0, 1'b1);
-    expect_trim("write 25 during read-back", 25);
+    expect_word("write gain 1 trim 25 during read-back", GAIN_BIT + 25);
 
-    // every code
-    for (int value = 0; value < 32; value++) begin
+    // every word
+    for (int value = 0; value < WORDS; value++) begin
       write(value);
-      expect_trim($sformatf("write %0d", value), value);
+      expect_word($sformatf("write gain %0d trim %0d", value / GAIN_BIT, value % GAIN_BIT), value);
     end
 
     // random edges, loads and resets

@@ -4,16 +4,16 @@ gistel
 Capacitively coupled, fully differential front-end amplifier for SKY130
 -----------------------------------------------------------------------
 
-gistel amplifies a differential sensor signal by 20 dB with a -3 dB bandwidth that is trimmed to 1 MHz in production. It runs from 1.62 to 1.98 V and from -40 to 125 C and accepts an input at any DC level, because each input is coupled through a 2 pF MIM capacitor. The output common mode is set by the ``vocm`` pin. A 5-bit code, held in a serial register, scales every bias current of the amplifier and with it the bandwidth.
+gistel amplifies a differential sensor signal by 20 dB with a -3 dB bandwidth that is trimmed to 1 MHz in production, or by 26 dB with a bandwidth trimmed to 0.5 MHz. It runs from 1.62 to 1.98 V and from -40 to 125 C and accepts an input at any DC level, because each input is coupled through a 2 pF MIM capacitor. The output common mode is set by the ``vocm`` pin. A serial register holds the gain bit and a 5-bit code, which scales every bias current of the amplifier and with it the bandwidth.
 
-The core is a telescopic cascode OTA with an NMOS input pair, closed by 200 fF feedback capacitors. A MOS pseudo-resistor across each feedback capacitor sets the DC level of the OTA inputs, and a continuous-time differential-difference CMFB holds the outputs at ``vocm``.
+The core is a telescopic cascode OTA with an NMOS input pair. Each feedback capacitor is two 100 fF units, and in the 26 dB setting one unit of each side is taken out of the loop by a switch on its output-side plate and parked on ``vocm``. A MOS pseudo-resistor across the fixed unit sets the DC level of the OTA inputs, and a continuous-time differential-difference CMFB holds the outputs at ``vocm``.
 
 Block diagram
 -------------
 
 ::
 
-              Cin 2 pF                                  Cf 200 fF, pseudores
+              Cin 2 pF                                  Cf 2 x 100 fF, pseudores, gain_switch
     inp ------||------+----------------------------+------||------+------- outn
                       | xp                          |              |
                       +---------[   ota   ]---------+--------------+
@@ -23,7 +23,7 @@ Block diagram
                  vcmfb   cmfb ----+          |  vtail, vcasn, vcasp
                   (outp, outn, vocm)      biasgen <-- im -- trim_mirror <-- iref
                                                                   ^
-                                  sclk, sdi, sle, rst_n --> trim_reg --> trim[4:0]
+                                  sclk, sdi, sle, rst_n --> trim_reg --> gain, trim[4:0]
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -46,13 +46,19 @@ Block diagram
      - differential-difference CMFB with LVT pairs and a three-unit diode on the load gates
    * - ``pseudores``
      - ``xschem/pseudores.sch``
-     - T-network pseudo-resistor (four back-to-back ``pfet_01v8`` sections from a held node) with the reset switches
+     - T-network pseudo-resistor (a follower-biased feed into a held node, four back-to-back ``pfet_01v8`` sections from it) with the reset switches
+   * - ``feedbias``
+     - ``xschem/feedbias.sch``
+     - replica loop that sets the feed followers' current, so that each feed pair stays near 2 Ut over a few hundred picoamperes in every process library
+   * - ``gain_switch``
+     - ``xschem/gain_switch.sch``
+     - transmission gates that put the switched feedback unit's plate on the output (20 dB) or on ``vocm`` (26 dB), with a two-inverter control buffer
    * - ``gistel``
      - ``spice/gistel.spice``
      - top level with the capacitor arrays and the wire loads of the routing between blocks
    * - ``trim_reg``
      - ``rtl/trim_reg.sv``
-     - serial register holding the code, synthesised onto ``sky130_fd_sc_hd``
+     - serial register holding the gain bit and the code, synthesised onto ``sky130_fd_sc_hd``
 
 Ports
 -----
@@ -72,7 +78,7 @@ Ports
    * - ``outp``, ``outn``
      - output
      - 1.0 V common mode
-     - outp - outn = 10 (inp - inn) in band, 0.8 Vpp differential at full scale
+     - outp - outn = 10 (inp - inn) in band at 20 dB, 20 (inp - inn) at 26 dB, 0.8 Vpp differential at full scale
    * - ``vocm``
      - input
      - 1.0 V
@@ -85,6 +91,10 @@ Ports
      - input
      - CMOS
      - bandwidth code, ``trim4`` the most significant bit, driven by ``trim_reg``
+   * - ``gain``
+     - input
+     - CMOS
+     - gain setting, 0 for 20 dB and 1 for 26 dB, driven by ``trim_reg``
    * - ``rst``
      - input
      - CMOS, active high
@@ -109,13 +119,16 @@ Ports
      - serial data, most significant bit first
    * - ``sle``
      - input
-     - load enable: an edge with ``sle`` high copies the shift register to ``trim``
+     - load enable: an edge with ``sle`` high copies the shift register to ``gain`` and ``trim``
    * - ``rst_n``
      - input
-     - asynchronous reset, active low: clears the shift register and sets ``trim`` to 12
+     - asynchronous reset, active low: clears the shift register, sets ``gain`` to 0 and ``trim`` to 12
    * - ``sdo``
      - output
      - top bit of the shift register, for read-back
+   * - ``gain``
+     - output
+     - the gain bit, to the amplifier's ``gain``
    * - ``trim[4:0]``
      - output
      - the code, to the amplifier's ``trim4`` to ``trim0``
@@ -173,52 +186,106 @@ Typical characteristics
 
 .. figure:: thd_amplitude.png
 
-   THD of a 20 kHz tone against differential output amplitude, Verilog-A model in the transistor feedback network, fitted at tt and at ss_hot (``make model-sweeps``).
+   THD of a 20 kHz tone against differential output amplitude in both settings, Verilog-A model in the transistor feedback network, fitted at tt and at ss_hot (``make model-sweeps``).
 
 Behavioural model
 -----------------
 
-``model/gistel_ota.va`` is a behavioural model of the OTA together with its CMFB, compiled by OpenVAF (``make build/model/gistel_ota.osdi``). It contains a transconductance limited by the tail current, an output resistance shaped as a soft clip of adjustable sharpness, an output capacitance, one non-dominant pole, the capacitance of each input, the output common mode held at ``vocm``, and input-referred white and flicker noise. ``spice/gistel_model.spice`` is the top level with the model in place of ``ota`` and ``cmfb``, and keeps the MIM capacitors, the pseudo-resistors and their bias as transistors.
+``model/gistel_ota.va`` is a behavioural model of the OTA together with its CMFB, compiled by OpenVAF (``make build/model/gistel_ota.osdi``). It contains a transconductance limited by the tail current, one non-dominant pole, input capacitance (each input, the difference between the two, and between them), input-referred white and flicker noise, and three large-signal terms fitted against the differential output swing: the output conductance, whose rise sets the fall of the incremental gain, with even and odd terms and an edge on either side, the output capacitance, and the shift of the output common mode from ``vocm`` that the CMFB gives under signal. ``spice/gistel_model.spice`` is the top level with the model in place of ``ota`` and ``cmfb``, and keeps the MIM capacitors, the gain switches, the pseudo-resistors and their bias as transistors.
 
-The ``model`` bench fits the parameters at each corner from the extracted OTA with its own bias, CMFB and trim mirror, at the code that the production trim picks on the transistors. Gain, transconductance and output capacitance come from AC runs with 1 and 2 pF loads, the second pole from the phase at unity gain, the input capacitance at 1 MHz, the clip from 65 operating points of the differential output, and the noise from ``.noise``. It then runs the model in the feedback network and compares the trimmed bandwidth with the transistors'. Because gm, the load and the input capacitance are fitted at 1 MHz, where the bandwidth lies, the agreement shows that the fit is complete rather than that the model's structure holds far from that frequency.
+The ``model`` bench fits the parameters at each corner from the extracted OTA with its own bias, CMFB and trim mirror, at the code that the production trim picks on the transistors in the setting under test. Gain, transconductance and output capacitance come from AC runs with 1 and 2 pF loads, the second pole from the phase at unity gain, the input capacitance at 1 MHz, and the noise from ``.noise``. The incremental gain, output capacitance and common mode against swing come from 129 points of the differential output with the input common mode held at its closed-loop level. The bench then runs the model in the feedback network, compares the trimmed bandwidth with the transistors', and compares the model's THD at 0.8 Vpp and 20 kHz with the transistors' from the ``thd`` bench's own deck (``model_thd``).
 
-.. list-table:: Model parameters at tt, code 12 (``signoff sim signoff/gistel.toml model --corner tt``)
+.. list-table:: Model against transistors (``signoff sim signoff/gistel.toml model`` at each corner's own conditions, run when the model was fitted, before the last change of the quiet node's reset switch and of the feedback unit size; this revision's ``model_thd`` and ``model_agreement`` figures are in the tables above)
    :header-rows: 1
 
-   * - Parameter
-     - Value
-   * - DC gain
-     - 74.3 dB
-   * - gm
-     - 107.3 uS
-   * - GBW with 1 pF loads
-     - 15.7 MHz
-   * - output capacitance
-     - 85.4 fF
-   * - input capacitance
-     - 452.7 fF
-   * - second pole
-     - 42.6 MHz
-   * - soft clip, differential
-     - 0.594 V, sharpness 5.77
-   * - tail current, OTA and CMFB supply current
-     - 9.66 uA, 21.8 uA
-   * - input noise at 100 kHz
-     - 31.0 nV/rtHz
-   * - flicker corner
-     - 18.3 kHz
+   * - Figure
+     - tt, 20 dB
+     - tt, 26 dB
+     - ss_hot, 20 dB
+     - ss_hot, 26 dB
+   * - trimmed code
+     - 12
+     - 10
+     - 13
+     - 10
+   * - bandwidth, transistors and model (MHz)
+     - 0.9859, 0.9859
+     - 0.5043, 0.5037
+     - 0.8102, 0.8101
+     - 0.4048, 0.4043
+   * - THD at 0.8 Vpp and 20 kHz, transistors and model (dB)
+     - -88.53, -88.54
+     - -82.07, -83.69
+     - -70.52, -72.32
+     - -64.64, -66.58
+   * - DC gain (dB), GBW with 1 pF loads (MHz)
+     - 74.31, 15.73
+     - 74.03, 14.80
+     - 72.15, 12.73
+     - 71.91, 11.63
+   * - swing at 3 dB and 20 dB of gain loss (V, differential)
+     - 0.443, 0.545
+     - 0.442, 0.544
+     - 0.329, 0.482
+     - 0.341, 0.480
+   * - input noise at 100 kHz (nV/rtHz), flicker corner (kHz)
+     - 31.04, 18.25
+     - 31.65, 17.56
+     - 39.39, 13.51
+     - 40.66, 12.75
 
-The long linearity sweeps run on the model (``make model-sweeps``, results in ``doc/model_sweeps.csv`` with a line for every point, failures included). At 20 kHz the model's THD at 0.8 Vpp is -98.1 dB at tt and -78.8 dB at ss_hot, and it stays below -55 dB up to 1.1 Vpp at tt and 1.0 Vpp at ss_hot. The model leaves out the output stage's nonlinearity below its clip, so at 0.8 Vpp it reads 11 dB (tt) and 6 dB (ss_hot) better than the transistors in the ``thd`` bench. Against frequency at 0.8 Vpp every point from 5 to 200 kHz is below -55 dB. At ss_hot the 1 and 2 kHz points read -41.9 and -46.5 dB and are recorded as failures. At 125 C the pseudo-resistors' resistance is only a few times the reactance of the feedback capacitor at 1 kHz (see the ``stack_resistance`` row), so they carry a share of the feedback current and their own nonlinearity enters the loop. The output amplitude was also still drifting by 0.2 to 0.4 % over the measurement window. The specification's THD limit applies at 20 kHz.
+The long linearity sweeps run on the model in both settings (``make model-sweeps``, results in ``doc/model_sweeps.csv`` with a line for every point, failures included, and the figure above). The model reads 0.0 to 1.9 dB better than the transistors at 0.8 Vpp, so its sweeps stand for the amplifier's THD against amplitude within the ``model_thd`` row's 3 dB.
 
 Trim
 ----
 
-The bandwidth is trimmed once, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the rise-time-bandwidth product 0.3495, which was fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest 1.000 MHz is chosen, and a tie goes to the lower code. One code step near code 12 moves the bandwidth by about 3 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of 1 MHz at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
+The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the setting's rise-time-bandwidth product (0.3493 at 20 dB, 0.3492 at 26 dB), fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code. The two codes are kept, and each is written with its own gain bit. One code step near code 12 moves the bandwidth by about 3 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of the target at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
+
+.. list-table:: Codes that the procedure picks (``trim`` bench in ``signoff run signoff/gistel.toml``, extracted core, 27 C, 1.8 V)
+   :header-rows: 1
+
+   * - Process
+     - 20 dB code
+     - 20 dB bandwidth (MHz)
+     - 26 dB code
+     - 26 dB bandwidth (MHz)
+   * - tt
+     - 12
+     - 0.9859
+     - 10
+     - 0.5043
+   * - ss
+     - 13
+     - 1.0135
+     - 10
+     - 0.5077
+   * - ff
+     - 13
+     - 1.0100
+     - 10
+     - 0.4982
 
 Trim register
 -------------
 
-A write shifts five bits into the register on ``sdi``, most significant bit first, one on each rising edge of ``sclk`` while ``sle`` is low. ``sle`` is then raised for one more rising edge, which copies the five held bits to ``trim[4:0]`` without shifting, and is lowered before the next data edge. ``sdo`` carries the top bit of the shift register, so the previous contents come out on it, most significant bit first, during the next write. ``rst_n`` low clears the shift register and sets ``trim`` to 12 without a clock edge, and it must be released while ``sclk`` is idle.
+The register holds a 6-bit word. A write shifts it in on ``sdi``, one bit on each rising edge of ``sclk`` while ``sle`` is low, the gain bit first and then the code from ``trim[4]`` to ``trim[0]``. ``sle`` is then raised for one more rising edge, which copies the six held bits to ``gain`` and ``trim[4:0]`` without shifting, and is lowered before the next data edge. ``sdo`` carries the top bit of the shift register, so the previous word comes out on it, gain bit first, during the next write. ``rst_n`` low clears the shift register, sets ``gain`` to 0 and ``trim`` to 12 without a clock edge, and it must be released while ``sclk`` is idle.
+
+.. list-table:: Register word
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Bit, in shift order
+     - Name
+     - Reset
+     - Function
+   * - 1
+     - ``gain``
+     - 0
+     - 0 selects 20 dB, 1 selects 26 dB
+   * - 2 to 6
+     - ``trim[4:0]``
+     - 12
+     - bandwidth code, most significant bit first
 
 .. list-table:: Timing of the serial port
    :header-rows: 1
@@ -249,23 +316,27 @@ A write shifts five bits into the register on ``sdi``, most significant bit firs
      - 50 ns
      -
 
-The register is taken through the stock OpenROAD flow on ``sky130hd`` by ``make flow``, and its slack with a 5 % derate is in the table above. In the ``top`` bench the register is its gate-level netlist from Yosys on the kit's cell netlists, powered from ``vdd``. That bench ramps the supply with ``rst`` high and ``rst_n`` low, writes the code at 1 MHz through 1 kOhm with 1 ns edges, the data changing a quarter period after each falling clock edge, releases ``rst`` and then measures the gain of a 10 kHz tone. The ``trim_write`` row checks that the register holds the written code at every corner.
+The register is taken through the stock OpenROAD flow on ``sky130hd`` by ``make flow``, and its slack with a 5 % derate is in the table above. In the ``top`` bench the register is its gate-level netlist from Yosys on the kit's cell netlists, powered from ``vdd``. That bench ramps the supply with ``rst`` high and ``rst_n`` low, writes the gain bit of the setting under test and code 19 at 1 MHz through 1 kOhm with 1 ns edges, the data changing a quarter period after each falling clock edge, releases ``rst`` and then measures the gain of a 10 kHz tone. Code 19 differs from the reset code in every bit, and the ``trim_write`` row checks that the register holds the whole written word at every corner.
 
 Conditions for use
 ------------------
 
 Each output must be loaded with 1 pF, wiring and next stage included. The trim range covers process and this load. A lighter load raises the bandwidth of every code and the crossover of the common-mode loop, so a lighter next stage must be made up with added capacitance.
 
-``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 496 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
+``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 495 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
 
 An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it (review finding Q5, from the reviewer's own deck at ss_cold). A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
 
-The code is written through ``trim_reg`` as five data edges and one load edge. A load edge alone copies the shift register again and does not change it.
+The word is written through ``trim_reg`` as six data edges and one load edge. A load edge alone copies the shift register again and does not change it.
+
+To change the gain setting, write the new gain bit with the code trimmed for that setting, with the input at rest, and then give a 10 us ``rst`` pulse. Moving a unit's plate between ``vocm`` and the output at rest moves almost no charge onto the OTA input, and the pulse clears what it does move. The ``gain_change`` row holds the time from the load edge until both common modes and the differential output stay within 50 mV of their final values.
+
+A common-mode step at the input reaches the OTA inputs through the input capacitors. The pseudo-resistors restore the OTA input common mode with a time constant of tens of milliseconds at 125 C and of seconds or longer when cold (review finding R2), so a common-mode step of more than about 50 mV at the input must be followed by a ``rst`` pulse with the input at rest.
 
 Known limitations
 -----------------
 
-Under a full-swing output the CMFB pairs leave their linear range at the peaks, and the output common mode falls by up to 44.0 mV at ss_cold (``cm_shift_mv`` of ``signoff sim signoff/gistel.toml thd``, extracted core), inside the 50 mV common-mode limit. Three attempts at a wider range each raised the static common-mode error beyond that limit, so the shift is a property of this CMFB.
+Under a full-swing output the CMFB pairs leave their linear range at the peaks, and the output common mode falls by up to 44.2 mV at ss_cold and 49.6 mV in the kit's ``sf`` library at -40 C (``make skew``) (``cm_shift_mv`` of ``signoff sim signoff/gistel.toml thd``, extracted core), inside the 50 mV common-mode limit. Three attempts at a wider range each raised the static common-mode error beyond that limit, so the shift is a property of this CMFB.
 
 With the outputs 0.4 V apart the OTA's open-loop gain falls to 63.0 dB at ss_hot (stretch row of the drawn core), because the PMOS cascode bias does not copy the body effect of their wells. THD carries the effect.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER`` on this revision, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. A review of the whole specification (findings 12 to 15) and of the second release's plan (S1 to S5) followed, and the new bias of the pseudo-resistor's feed (``feedbias``) was given to a further reviewer who had only the specification and the changed plan of the block (R1 onwards). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER``, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated. The results of findings 1 to Q7 were run on the first release (before ``feedbias`` and the split feedback capacitors), and those from 12 onwards on this revision. ``make skew`` runs ``feed``, ``op`` (30 mismatch samples), ``ac`` and ``thd`` in both settings at the kit's ``sf`` and ``fs`` libraries, -40 and 125 C, 1.62 V, and writes ``doc/skew.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R3
      - It is undefined whether ``sle`` copies the register before or after that edge's shift.
      - serious
-     - ``rtl/trim_reg.sv`` takes the rule: an edge with ``sle`` high copies the five bits already held and does not shift, so a write is five data edges and one load edge. The self-checking bench writes code 16, loads after three data edges and loads with no data edges. The planted fault ``load_edge_shifts`` (a load edge that also shifts) is caught by it.
-     - ``logic``: 0 failures in 10556 checks, 0 unknown outputs after reset. ``top`` writes code 12 through the gate-level register, and the project row ``trim_write`` holds the difference between the written and the held code to 0 at every corner. Met.
+     - ``rtl/trim_reg.sv`` takes the rule: an edge with ``sle`` high copies the bits already held and does not shift, so a write is one data edge a bit (six since the gain bit) and one load edge. The self-checking bench writes code 16, loads after three data edges and loads with no data edges. The planted fault ``load_edge_shifts`` (a load edge that also shifts) is caught by it.
+     - ``logic``: 0 failures in 11133 checks, 0 unknown outputs after reset. ``top`` writes code 19 and the gain bit through the gate-level register (finding 13), and the project row ``trim_write`` holds the difference between the written and the held word to 0 at every corner. Met.
    * - R4
      - The port table allowed any load up to 1 pF, but the bandwidth needs 1 pF.
      - serious
@@ -147,3 +147,48 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - minor
      - None. The cold figures of ``vicm`` are read as GMIN-limited (P4).
      - ``op`` at ss_cold: ``vicm_error_mv`` 7.1 mV. Met.
+   * - 12
+     - Process skew moves the feed off its bias. At ``sf``, -40 C, 1.62 V the feed conducts picoamperes, and GMIN on ``quiet`` puts the OTA inputs 127 mV below the outputs, with an offset sigma of 22.7 mV over 30 samples. At ``fs``, 125 C, 1.62 V the feed is near 22 Mohm and THD is -56.9 dB.
+     - serious
+     - The follower's current is set by a replica loop in the new leaf ``feedbias``: eight copies of a feed device must carry a reference current at a Vsg equal to a copy follower's Vgs, and each pseudo-resistor's follower and sink are twins of the copy. The feed pair is then about 2 Ut over an eighth of the reference in every library.
+     - ``make skew``: ``vicm_error_mv`` at most 0.96 mV at ``sf`` -40 C and 16.2 mV at ``sf`` 125 C, offset sigma 0.77 to 2.07 mV, feed pair 160 to 319 Mohm, THD at ``fs`` 125 C -64.6 dB (20 dB) and -58.5 dB (26 dB). Standalone runs of the ``feed`` deck: 144 to 343 Mohm over the five libraries at -40 and 125 C, and the OTA input within 0.7 mV of its position with GMIN at 1e-15 S. Met.
+   * - 13
+     - ``top`` wrote the reset code 12, so a register whose serial port did nothing passed ``trim_write``.
+     - serious
+     - ``top`` writes code 19, which differs from 12 in every bit, with the gain bit of the setting under test, and ``trim_write`` compares the whole 6-bit word.
+     - ``top``: held word 19 at 20 dB and 51 at 26 dB, ``code_error`` 0 at the five corners in both settings (``trim_write`` judges the 20 dB runs). Met.
+   * - 14
+     - The model's THD at 0.8 Vpp was 6 to 11 dB better than the transistors', because its only nonlinearity was a symmetric soft clip.
+     - moderate
+     - The model's incremental gain against output swing is fitted from the bench's swing sweep, and the project row ``model_thd`` holds the model's THD within 3 dB of the transistors' at tt and ss_hot.
+     - ``model``: THD gap 0.01 dB at tt and 1.79 dB at ss_hot (``model_thd``, 20 dB). In the 26 dB setting the model bench gave 1.62 and 1.94 dB on the revision before R1's fix. Met.
+   * - 15
+     - Most of the supply current is bias overhead (the input pair carries 14 % at code 31).
+     - minor
+     - None in this release. The replica loop and the three followers draw about 1.3 uA at tt (``feed`` deck), less than the two 1 uA followers before. The ``idd`` row is met.
+     - ``op`` at tt: 70.6 uA at code 31. Met.
+   * - S2
+     - At 26 dB the pseudo-resistor's nonlinear current is 6 dB larger against the fixed 100 fF unit and the loop gain is halved, so THD at ``fs``, 125 C, 1.62 V would reach about -50.9 dB.
+     - serious
+     - The replica-biased feed (finding 12) keeps the pseudo-resistor's share small. One run at that crossing on a copy with the feed's reference current halved (feed resistance doubled) moved THD at 26 dB by 0.7 dB only, so the remaining distortion there comes from the OTA's output stage, mostly third order (-56.1 dB of third harmonic against -80.9 dB of second, before R1's fix).
+     - ``make skew``: THD at ``fs`` 125 C -64.6 dB at 20 dB and -58.5 dB at 26 dB, at ``sf`` 125 C -63.0 and -57.2 dB. ``thd_26db``: -64.6 dB at ss_hot, the worst CI corner. Met.
+   * - R1
+     - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), and in the reviewer's 12 ms amplifier deck the OTA input common mode ends 62.8 mV above the output's. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
+     - serious
+     - That switch is now a regular ``pfet_01v8`` of 0.42/0.5, which still resets ``quiet`` within the 10 us pulse. ``make skew`` runs ``pseudores_swing`` at the skew crossings.
+     - ``pseudores_swing``: 8.8 mV at ``fs`` 125 C and 10.7 mV at ``sf`` 125 C (``make skew``). ``overload`` at ss_cold: 4.8 us. Met.
+   * - R2
+     - Below about 85 C the stack from ``quiet`` to the OTA input is above 1e12 Ohm (500 Gohm at the default GMIN, 5e5 Gohm at 1e-15 S). A 100 mV common-mode step at the input leaves the OTA input common mode 88 mV off the output's, still -87.9 mV after 2 ms at tt, -40 C, and a power-up without ``rst`` leaves it 71 to 271 mV off after 1 ms at most corners.
+     - serious
+     - None in this release. The chip's power-on reset holds ``rst`` through the ramp, and the datasheet asks for a ``rst`` pulse after an input common-mode step of more than 50 mV. A stack biased to stay under 1e12 Ohm when cold is left for a later release, and the case is on the open list.
+     - Reviewer's ``cmstep`` and ``fbnorst`` decks (``build/review`` of this session, not committed). Open, listed.
+   * - R3
+     - The follower's sink leaves saturation at the negative output peak at ``sf``, -40 C, 1.62 V (``headroom --schematic``: -11 mV), where the feed's gate node dips to 0.118 V.
+     - minor
+     - Both sinks (``pseudores`` and the replica in ``feedbias``) are now 8/2 instead of 4/2. No effect on distortion had been seen (THD at ``sf`` -40 C, 26 dB, -81.8 dB).
+     - ``make skew``: THD at ``sf`` -40 C -83.0 dB (20 dB) and -81.8 dB (26 dB). Met.
+   * - R4
+     - A standalone deck on the ``ss`` library stops with "Pclm is not positive" for the reference device of ``feedbias``, unless the deck takes the sign-off tool's ngspice settings.
+     - minor
+     - The reference device is 0.42/16, whose bin passes the model check in every library at -40, 27 and 125 C (a failure of the first cut, see the failures list).
+     - ``thd`` at ss_hot: -70.5 dB (20 dB) and -64.6 dB (26 dB). Met.

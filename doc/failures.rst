@@ -148,3 +148,26 @@ Register write through the gate-level cells
 The first whole-circuit run with the gate-level register held code 4 at ss_cold and 31 at ff_cold after a write of 12, while the gain rows were met. The bench drove ``sclk`` with 2 ns edges, beyond the cells' 1.5 ns maximum transition, and changed ``sdi`` and ``sle`` together with the falling clock edge. During the falling edge the master and slave latches of ``dfrtp_1`` were both partly open, and the new data ran through to the output. With 1 ns edges, as the specification's bench drives inputs, the same write failed at tt instead (code 28).
 
 The kit's cell netlist has no junction areas. The same three cells extracted from the kit's layout by Magic, with their junction areas and wiring capacitance, held the code at tt with 1 ns edges (one run on a copy of the deck), so the race belongs to the netlist more than to the cells. signoff supplies the kit's netlist for every kit cell in a deck, so the bench now changes ``sdi`` and ``sle`` a quarter period after each falling edge of ``sclk``, with 1 ns edges, and the datasheet asks for the same. ``top`` also prints the difference between the written and the held code for the project row ``trim_write``: 0 at tt, ss_cold and ff_cold (``signoff sim signoff/gistel.toml top --corner C``).
+
+Feed bias over process skew
+---------------------------
+
+The feed's gate sat one NMOS follower Vgs (1 uA from ``vtail``) below the feed node, which tracks the PMOS threshold only when both devices move together. In the kit's ``sf`` library at -40 C and 1.62 V the feed conducted picoamperes, GMIN on the wells of ``quiet`` pulled the OTA inputs 127.2 mV below the outputs (``op``), and the output offset over 30 mismatch samples had a sigma of 22.7 mV. In ``fs`` at 125 C the feed pair was about 22 Mohm and THD was -56.9 dB.
+
+The follower current is now set by a replica loop in the new leaf ``feedbias``. Eight copies of a feed device, with their sources on ``vdd``, must carry a reference current of a few nanoamperes (``mirep``, stepped down from ``vtail``) at a Vsg equal to the Vgs of a copy of the follower, and the loop moves the common sink gate ``vfeed`` until they do. Each pseudo-resistor's follower and sink are twins of the replica's, so each feed device conducts about an eighth of the reference at zero Vds, and a feed pair is about 2 Ut over that current, which follows temperature but not process. The ``feed`` bench gives 144 to 343 Mohm over tt, ss, ff, sf and fs at -40 and 125 C (1.62 V), and with GMIN at 1e-15 S the OTA input moves by less than 0.7 mV (standalone runs of the same deck). ``make skew`` gives the figures in ``doc/skew.csv``: the OTA input common mode within 16.2 mV of the output's and an offset sigma of at most 2.07 mV at the four skew crossings, and THD at ``fs``, 125 C, 1.62 V of -64.6 dB at 20 dB and -58.5 dB at 26 dB (with the reset switch of the last entry below).
+
+Broken kit bin at 0.42/20 in ss
+-------------------------------
+
+The first ``feedbias`` took its reference from an ``nfet_01v8`` of 0.42/20. In the kit's ``ss`` library that bin has a negative ``pclm``, which ngspice refuses as fatal unless the model check is switched off, as the sign-off runs do. The device then misbehaved without a message: ``thd`` at ss_hot gave -48.9 dB at 20 dB and -42.7 dB at 26 dB, and ``op`` over 30 samples there drew up to 126.5 uA. The device is now 0.42/16, whose bin passes the check in every library and temperature, and ``thd`` at ss_hot gives -70.9 and -65.1 dB. The bins of every other device size in ``feedbias`` and ``gain_switch`` were checked the same way at -40, 27 and 125 C in the five libraries.
+
+Gain bit into the switch gates
+------------------------------
+
+The first ``gain_switch`` drove the gates of its transmission gates from the ``gain`` pin and from one inverter. In ``gain_change`` under the sign-off tool, the gate-level register's ``gain`` flip-flop never took a 1 on its load edge, although its D input was high. The same deck took the 1 with ngspice's default compatibility mode, and took it in the sign-off mode when the switch was fed through a voltage-controlled source. The cause inside the cell netlist was not isolated. The leaf now buffers the pin with two inverters and drives every switch gate from them, so the pin sees one small inverter like the trim pins, and ``gain_change`` reads the bit back at every corner.
+
+Reset switch of quiet at the hot skew
+-------------------------------------
+
+The reviewer of ``feedbias`` ran ``pseudores_swing`` at ``fs``, 125 C, 1.62 V and found ``quiet`` pumped up by 53.8 mV, past the 20 mV of the ``quiet_shift`` row, which CI holds only at ff_hot with 1.98 V. The LVT switch from ``quiet`` to the output has its gate only 0.42 V above its source at a positive output peak, and at that corner it leaks on each peak. It is now a regular ``pfet_01v8`` of 0.42/0.5. ``make skew`` gives 8.8 mV there, and ``overload`` at ss_cold, where the switch is weakest, recovers in 4.8 us.
+

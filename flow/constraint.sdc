@@ -19,7 +19,7 @@ set serial_inputs [get_ports {sdi sle}]
 set_input_delay -clock sclk -max [expr {$period - $input_setup}] $serial_inputs
 set_input_delay -clock sclk -min $input_hold $serial_inputs
 
-# read-back and code
+# read-back, gain and code
 set_output_delay -clock sclk -max $output_setup [all_outputs]
 set_output_delay -clock sclk -min [expr {-$output_hold}] [all_outputs]
 

@@ -51,7 +51,7 @@ def write_header(folder, corner, root=None):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m gistel.fit_product",
-                                     description="Fits the rise-time-bandwidth product at tt, 27 C, 1.8 V and the mid code.")
+                                     description="Fits the rise-time-bandwidth product of each gain setting at tt, 27 C, 1.8 V and the mid code.")
     parser.add_argument("--dir", default="build/rtbw", help="run folder for the decks and logs")
     parser.add_argument("--output", default="gistel/rtbw.json")
     options = parser.parse_args(arguments)
@@ -66,26 +66,26 @@ def main(arguments=None):
         includes = [f'.include "{path}"' for path in netlists]
 
         code = trim_bench.MID_CODE
-        [(_, rise)] = trim_bench.rise_times(includes, [code], folder)
-        f3db = trim_bench.corner_bandwidth(includes, code, folder)
-        product = trim.product(f3db, rise)
+        settings = {}
+        for gain in trim_bench.TARGETS_HZ:
+            [(_, rise)] = trim_bench.rise_times(includes, [code], folder, gain)
+            f3db = trim_bench.corner_bandwidth(includes, code, folder, gain)
+            product = trim.product(f3db, rise)
+            settings[str(gain)] = {"product": round(product, 6), "f3db_hz": round(f3db, 1),
+                                   "rise_time_s": float(f"{rise:.6e}")}
+            print(f"gain {gain}: product = {product:.5f}, f3db_mhz = {f3db / 1e6:.5f}, rise_ns = {rise * 1e9:.3f}")
     except (trim_bench.BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     figures = {
-        "product": round(product, 6),
-        "f3db_hz": round(f3db, 1),
-        "rise_time_s": float(f"{rise:.6e}"),
+        "settings": settings,
         "code": code,
         "corner": CORNER,
         "source": SOURCE,
         "generated_by": "gistel/fit_product.py",
     }
     output.write_text(json.dumps(figures, indent=2) + "\n")
-    print(f"product = {product:.5f}")
-    print(f"f3db_mhz = {f3db / 1e6:.5f}")
-    print(f"rise_ns = {rise * 1e9:.3f}")
     return 0
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 RTL = "rtl/trim_reg.sv"
 BENCH = "benches/trim_reg_tb.sv"
 RESET_BENCH = "benches/trim_reg_reset_tb.sv"
-FLOPS = 6
+# gain, trim[4:0] and sdo, each driven straight by a flop
+OUTPUT_BITS = 7
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)
 # icarus reports unsupported constructs as "sorry" and may still build a partial design
@@ -81,8 +82,10 @@ def main():
         reset = simulate(root, folder, RESET_BENCH, "trim_reg_reset_tb")
         unknowns = figure(reset, "reset_unknowns", "trim_reg_reset_tb")
         power_up = figure(reset, "power_up_unknowns", "trim_reg_reset_tb")
-        if power_up != FLOPS:
-            raise BenchError(f"{power_up} of {FLOPS} output bits were unknown at power-up, so the reset test is void")
+        if power_up != OUTPUT_BITS:
+            raise BenchError(
+                f"{power_up} of {OUTPUT_BITS} output bits were unknown at power-up, so the reset test is void"
+            )
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

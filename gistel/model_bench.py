@@ -1,17 +1,22 @@
 import math
+import re
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
-from gistel import trim
-from gistel.trim_bench import (BenchError, at_trim_conditions, checked, corner_bandwidth, read_product, read_table,
-                               rise_times, run_ngspice, signoff_files, top_level)
+from gistel import spectrum, trim
+from gistel.trim_bench import (BenchError, at_trim_conditions, checked, corner_bandwidth, gain_setting, read_product,
+                               read_table, rise_times, run_ngspice, signoff_files, target_hz, top_level)
 
 OSDI = Path("build") / "model" / "gistel_ota.osdi"
 SOURCE = Path("model") / "gistel_ota.va"
 TOP_LEVEL = Path("spice") / "gistel_model.spice"
+THD_DECK = Path("benches") / "thd.sp"
+CONFIG = Path("signoff") / "gistel.toml"
 CARD = "ota_model"
 
 VOCM = 1.0
@@ -23,8 +28,10 @@ NOISE_HZ = 100e3
 NOISE_BAND = (10.0, 1e6)
 SWING_DROP_DB = 20.0
 KNEE_DROP_DB = 3.0
-SHARPNESS_RANGE = (1.0, 40.0)
-SWING_POINTS = [round(0.05 * step, 3) for step in range(-32, 33)]
+SWING_POINTS = [round(0.025 * step, 3) for step in range(-64, 65)]
+CAPACITANCE_DEGREE = 8
+SHIFT_DEGREE = 6
+SLOPE_RANGE = (0.005, 0.3)
 
 
 # pure fits
@@ -117,23 +124,149 @@ def swing_limit(points, drop_db=SWING_DROP_DB):
     return tuple(limits)
 
 
-def soft_clip(knee, limit, knee_db=KNEE_DROP_DB, limit_db=SWING_DROP_DB):
-    """vswing and sharpness of the model's soft clip, whose incremental gain is
-    (1 - |v / vswing|^sharpness)^(1 + 1 / sharpness), so that it falls knee_db at knee and limit_db at limit."""
-    if not 0 < knee < limit:
-        raise ValueError(f"the {knee_db:g} dB point {knee:.3f} V does not lie below the {limit_db:g} dB point {limit:.3f} V")
+def swing_table(points):
+    """Differential outputs and the output conductance relative to rest, 10^(drop / 20), from (output, gain in dB)."""
+    table = np.array(sorted((float(output), float(gain)) for output, gain in points))
+    if table.shape[0] < 5:
+        raise ValueError("too few swing points")
+    rest = table[np.argmin(np.abs(table[:, 0])), 1]
+    return table[:, 0], 10 ** ((rest - table[:, 1]) / 20)
 
-    def depth(sharpness, drop_db):
-        return 1 - 10 ** (-drop_db / 20 * sharpness / (sharpness + 1))
 
-    def mismatch(sharpness):
-        return (depth(sharpness, knee_db) / depth(sharpness, limit_db)) ** (1 / sharpness) - knee / limit
+def edge_basis(output, slope):
+    output = np.asarray(output, dtype=float)
+    return np.column_stack([output, output**2, output**3, output**4,
+                            np.exp(output / slope) - 1, np.exp(-output / slope) - 1])
 
-    low, high = SHARPNESS_RANGE
-    if mismatch(low) > 0 or mismatch(high) < 0:
-        raise ValueError(f"no sharpness from {low:g} to {high:g} puts the knee at {knee / limit:.3f} of the limit")
-    sharpness = brentq(mismatch, low, high)
-    return limit / depth(sharpness, limit_db) ** (1 / sharpness), sharpness
+
+def polynomial_part(output, coefficients, inside):
+    """A polynomial without constant term that keeps its value at +-inside beyond it, and its integral from 0."""
+    output = np.asarray(output, dtype=float)
+    held = np.clip(output, -inside, inside)
+    value = sum(coefficient * held**order for order, coefficient in enumerate(coefficients, 1))
+    integral = sum(coefficient * held**(order + 1) / (order + 1) for order, coefficient in enumerate(coefficients, 1))
+    return value, integral + value * (output - held)
+
+
+def model_loss(output, parameters):
+    """The model's output conductance relative to rest, as gistel_ota.va computes it (below its exponent cap)."""
+    slope = parameters["vslope"]
+    polynomial, _ = polynomial_part(output, [parameters[f"loss{order}"] for order in range(1, 5)], parameters["vfit"])
+    output = np.asarray(output, dtype=float)
+    positive = np.exp((output - parameters["vedgep"]) / slope) - math.exp(-parameters["vedgep"] / slope)
+    negative = np.exp(-(output + parameters["vedgen"]) / slope) - math.exp(-parameters["vedgen"] / slope)
+    return 1 + polynomial + positive + negative
+
+
+def edge_fit(output, loss, inside):
+    """Output-conductance terms of the model fitted to the swing sweep for |output| <= inside.
+
+    For each trial vslope the weights of v, v^2, v^3, v^4, exp(v / vslope) - 1 and exp(-v / vslope) - 1 follow from
+    least squares on the relative error, and vslope itself from a search. Returns the model parameters and the worst
+    gain error in dB over the fitted points.
+    """
+    output = np.asarray(output, dtype=float)
+    loss = np.asarray(loss, dtype=float)
+    keep = np.abs(output) <= inside
+    if np.count_nonzero(keep) < 10:
+        raise ValueError(f"fewer than 10 swing points within {inside:.3f} V")
+    if np.any(loss[keep] <= 0):
+        raise ValueError("the swing sweep holds a gain that is not finite")
+
+    def solve(slope):
+        rows = edge_basis(output[keep], slope) / loss[keep, None]
+        weights, *_ = np.linalg.lstsq(rows, (loss[keep] - 1) / loss[keep], rcond=None)
+        residual = rows @ weights - (loss[keep] - 1) / loss[keep]
+        return weights, float(residual @ residual)
+
+    # a coarse grid brackets the search, because the error need not have a single minimum in vslope
+    grid = np.geomspace(*SLOPE_RANGE, 60)
+    errors = [solve(slope)[1] for slope in grid]
+    best = int(np.argmin(errors))
+    bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
+    slope = minimize_scalar(lambda value: solve(value)[1], bounds=bracket, method="bounded",
+                            options={"xatol": 1e-6}).x
+    weights, _ = solve(slope)
+    if not (weights[4] > 0 and weights[5] > 0):
+        side = "positive" if not weights[4] > 0 else "negative"
+        raise ValueError(f"the swing sweep shows no rising output conductance on the {side} side")
+
+    parameters = {f"loss{order}": float(weights[order - 1]) for order in range(1, 5)}
+    parameters.update(vslope=float(slope), vedgep=float(-slope * math.log(weights[4])),
+                      vedgen=float(-slope * math.log(weights[5])), vfit=float(inside))
+    error_db = np.max(np.abs(20 * np.log10(model_loss(output[keep], parameters) / loss[keep])))
+    return parameters, float(error_db)
+
+
+def loss_floor(parameters, reach):
+    """Lowest relative output conductance of the model for |output| <= reach."""
+    return float(np.min(model_loss(np.linspace(-reach, reach, 4001), parameters)))
+
+
+def model_swing(parameters, drop_db):
+    """Differential output on each side where the model's incremental gain has fallen drop_db below rest."""
+    level = 10 ** (drop_db / 20)
+    limits = []
+    for sign in (1, -1):
+        reach = parameters["vedgep" if sign > 0 else "vedgen"]
+        while model_loss(sign * reach, parameters) < level:
+            reach *= 1.5
+        limits.append(brentq(lambda value: model_loss(sign * value, parameters) - level, 0, reach, xtol=1e-7))
+    return tuple(limits)
+
+
+def polynomial_fit(output, values, inside, degree, constant=False):
+    """Least-squares polynomial in the differential output over |output| <= inside, lowest order first.
+
+    Returns the coefficients and the worst error over the fitted points.
+    """
+    output = np.asarray(output, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = np.abs(output) <= inside
+    orders = range(0 if constant else 1, degree + 1)
+    if np.count_nonzero(keep) < 2 * len(orders):
+        raise ValueError(f"fewer than {2 * len(orders)} swing points within {inside:.3f} V")
+    # scaled to the fitted range, so that the powers stay of one size
+    scaled = output[keep] / inside
+    rows = np.column_stack([scaled**order for order in orders])
+    weights, *_ = np.linalg.lstsq(rows, values[keep], rcond=None)
+    coefficients = [float(weight / inside**order) for order, weight in zip(orders, weights)]
+    fitted = sum(coefficient * output[keep]**order for order, coefficient in zip(orders, coefficients))
+    return coefficients, float(np.max(np.abs(fitted - values[keep])))
+
+
+def capacitance_fit(output, ratio, gm, inside, degree=CAPACITANCE_DEGREE):
+    """Output capacitance that the swing adds on each side, as coefficients cswing1 to cswing<degree>.
+
+    ratio is the imaginary part of vid / vod over 2 pi f at each swing point, so that gm times its rise over
+    the value at rest is the capacitance added. Returns the coefficients and the worst error in farads.
+    """
+    output = np.asarray(output, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    added = gm * (ratio - ratio[np.argmin(np.abs(output))])
+    coefficients, error = polynomial_fit(output, added, inside, degree)
+    return {f"cswing{order}": value for order, value in enumerate(coefficients, 1)}, error
+
+
+def shift_fit(output, level, inside, reference=VOCM, degree=SHIFT_DEGREE):
+    """Output common mode against vocm as coefficients shift0 to shift<degree>, and the worst error in volts."""
+    coefficients, error = polynomial_fit(output, np.asarray(level, dtype=float) - reference, inside, degree,
+                                         constant=True)
+    return {f"shift{order}": value for order, value in enumerate(coefficients)}, error
+
+
+def input_split(differential, positive, negative):
+    """Model input capacitances from the differential input capacitance and each input's common-mode one.
+
+    A capacitance between the inputs counts twice in the differential figure and not at all in common mode.
+    """
+    common = (positive + negative) / 2
+    between = (differential - common) / 2
+    if between < 0:
+        raise ValueError(f"the common-mode input capacitance {common * 1e15:.1f} fF exceeds the differential "
+                         f"{differential * 1e15:.1f} fF")
+    return {"cin": trim.positive(common, "common-mode input capacitance"), "cskew": positive - negative,
+            "cind": between}
 
 
 def noise_fit(frequency, density, band=NOISE_BAND):
@@ -164,9 +297,22 @@ def bits(code):
     return [(checked(code) >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def fit_deck(includes, code):
+def at_gain(deck, setting):
+    """A deck that includes fixture.inc directly, with the gain pin's parameter set last, where ngspice takes it
+    over the fixture's own."""
+    lines = deck.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError("a deck does not close with .end")
+    # spare parameters follow a twice-defined name, as in signoff's own decks
+    overrides = [f".param gain={setting}", ".param " + " ".join(f"gain_spare{n}=0" for n in range(20))]
+    return "\n".join(lines[:-1] + overrides + [lines[-1]]) + "\n"
+
+
+def fit_deck(includes, code, tone):
+    """The swing capacitance is read at the thd bench's tone, where it sets the distortion, and the inputs'
+    common-mode capacitance at twice the tone, where the cmfb ripples the output common mode."""
     lines = ["* gistel ota with its own bias, for the model fit", *includes,
-             f".param cload={LOAD:g} swing=0",
+             f".param cload={LOAD:g} swing=0 phase=180 rest={VOCM:g}",
              "vsupply vdd 0 {vdd}",
              "vcore core vdd 0",
              f"vvocm vocm 0 {VOCM:g}",
@@ -181,25 +327,31 @@ def fit_deck(includes, code):
         "xcmfb core 0 voutp voutn vocm vtail vcmfb cmfb",
         "cloadp voutp 0 {cload}",
         "cloadn voutn 0 {cload}",
-        "* unity feedback at dc only, the series sources set the differential output",
-        "lfbp voutn feedp 1e12",
-        "vswp feedp vip {swing/2}",
-        "lfbn voutp feedn 1e12",
-        "vswn feedn vin {-swing/2}",
+        "* feedback of the differential output at dc only, to the level that swing sets, with the input common mode",
+        "* held at the output's rest level as in the closed loop",
+        "bfbp feedp 0 v=rest+(swing-v(voutp)+v(voutn))/2",
+        "lfbp feedp vip 1e12",
+        "bfbn feedn 0 v=rest-(swing-v(voutp)+v(voutn))/2",
+        "lfbn feedn vin 1e12",
         "cinp vip sigp 1",
         "cinn vin sign 1",
         "vsigp sigp 0 0 ac 0.5",
-        "vsign sign 0 0 ac 0.5 180",
+        "vsign sign 0 0 ac 0.5 {phase}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save voutp voutn vip vin vcore#branch vim#branch vsigp#branch",
+        "save voutp voutn vip vin vcore#branch vim#branch vsigp#branch vsign#branch",
+        "op",
+        "let common = (v(voutp)+v(voutn))/2",
+        "alterparam rest = $&common",
+        "reset",
         "op",
         "let iq = -i(vcore)",
         "let itail = abs(i(vim))",
         "let common = (v(voutp)+v(voutn))/2",
-        'echo "rest_point $&iq $&itail $&common"',
+        # the log mixes ngspice's stdout and stderr, so the figures go to their own file
+        'echo "rest_point $&iq $&itail $&common" >> points.txt',
     ]
     for name, load in (("light", LOAD), ("heavy", SECOND_LOAD)):
         lines += [f"alterparam cload={load:g}", "reset", "ac dec 20 1 1g",
@@ -208,11 +360,18 @@ def fit_deck(includes, code):
                   "real(v(vip)) imag(v(vip))"]
     lines += [f"alterparam cload={LOAD:g}", "reset",
               "noise v(voutp,voutn) vsigp dec 10 10 10meg", "setplot previous", "wrdata noise.txt onoise_spectrum"]
+    lines += ["alterparam phase=0", "reset", f"ac lin 1 {2 * tone:g} {2 * tone:g}",
+              f"let positive = imag(-i(vsigp)/v(vip))/(2*pi*{2 * tone:g})",
+              f"let negative = imag(-i(vsign)/v(vin))/(2*pi*{2 * tone:g})",
+              'echo "common_input $&positive $&negative" >> points.txt', "alterparam phase=180"]
     for point in SWING_POINTS:
         lines += [f"alterparam swing={point:g}", "reset", "op", "let vod = v(voutp)-v(voutn)",
-                  'set output = "$&vod"', "ac lin 1 10 10",
+                  'set output = "$&vod"', "let level = (v(voutp)+v(voutn))/2", 'set level = "$&level"',
+                  "ac lin 1 10 10",
                   "let gain = db(abs((v(voutp)-v(voutn))/(v(vip)-v(vin))))",
-                  'echo "swing_point $output $&gain"', "destroy all"]
+                  'set gain = "$&gain"', f"ac lin 1 {tone:g} {tone:g}",
+                  "let ratio = imag((v(vip)-v(vin))/(v(voutp)-v(voutn)))",
+                  'echo "swing_point $output $gain $&ratio $level" >> points.txt', "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -236,6 +395,55 @@ def model_top(root):
     return path
 
 
+def thd_settings(root):
+    """Wave file, tone and periods that the sign-off thd bench hands its post script."""
+    try:
+        config = tomllib.loads((root / CONFIG).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{root / CONFIG} can't be read: {error}") from None
+    posts = [bench.get("post", "") for bench in config.get("bench", []) if bench.get("name") == "thd"]
+    if len(posts) != 1 or not posts[0]:
+        raise BenchError(f"{root / CONFIG} has no single thd bench with a post script")
+    words = shlex.split(posts[0])
+    try:
+        wave = words[words.index("gistel.spectrum") + 1]
+        tone = float(words[words.index("--f0") + 1])
+        periods = int(words[words.index("--periods") + 1])
+    except (ValueError, IndexError):
+        raise BenchError(f"the thd bench's post script {posts[0]!r} does not read as "
+                         "gistel.spectrum FILE --f0 F --periods N") from None
+    return wave, tone, periods
+
+
+def thd_deck(root, includes, top):
+    """benches/thd.sp with the given top level in place of spice/gistel.spice and its other includes made absolute."""
+    source = root / THD_DECK
+    if not source.exists():
+        raise BenchError(f"{source} is missing")
+    title, *body = source.read_text().splitlines()
+    lines = [title, *includes]
+    swapped = 0
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = (source.parent / line.split(None, 1)[1].strip().strip("\"'")).resolve()
+            if path == (root / "spice" / "gistel.spice").resolve():
+                path = top
+                swapped += 1
+            line = f'.include "{path}"'
+        lines.append(line)
+    if swapped != 1:
+        raise BenchError(f"{source} includes spice/gistel.spice {swapped} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+def deck_code(root):
+    match = re.search(r"(?im)^\.param\s+code\s*=\s*(\d+)\b", (root / THD_DECK).read_text())
+    if not match:
+        raise BenchError(f"{root / THD_DECK} sets no .param code")
+    return checked(int(match.group(1)))
+
+
 # reading
 
 def read_ac(path):
@@ -245,37 +453,40 @@ def read_ac(path):
     return frequency, output / difference, current / node
 
 
-def tagged(log, tag, count):
+def tagged(path, tag, count):
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path}")
     rows = []
-    for line in log.read_text(errors="replace").splitlines():
+    for line in path.read_text(errors="replace").splitlines():
         words = line.split()
         if words and words[0] == tag:
             try:
                 values = [float(word) for word in words[1:]]
             except ValueError:
-                raise BenchError(f"{log}: unparsed line {line.strip()!r}") from None
+                raise BenchError(f"{path}: unparsed line {line.strip()!r}") from None
             if len(values) != count or not all(map(math.isfinite, values)):
-                raise BenchError(f"{log}: line {line.strip()!r} does not hold {count} numbers")
+                raise BenchError(f"{path}: line {line.strip()!r} does not hold {count} numbers")
             rows.append(values)
     return rows
 
 
 # steps
 
-def trimmed_code(includes, root, folder):
-    """The production trim at 27 C and 1.8 V, as gistel.trim_bench runs it."""
-    rises = rise_times(at_trim_conditions(includes), trim.CODES, folder)
-    return trim.choose_code_from_rise(rises, read_product(root))
+def trimmed_code(includes, root, folder, setting):
+    """The production trim at 27 C and 1.8 V, as gistel.trim_bench runs it, for the target of the gain setting."""
+    rises = rise_times(at_trim_conditions(includes), trim.CODES, folder, setting)
+    return trim.choose_code_from_rise(rises, read_product(root, setting), target_hz(setting))
 
 
-def fit(includes, code, folder):
-    run_ngspice(fit_deck(includes, code), "fit", folder)
-    log = folder / "fit.log"
+def fit(includes, code, folder, tone):
+    points = folder / "points.txt"
+    points.unlink(missing_ok=True)
+    run_ngspice(fit_deck(includes, code, tone), "fit", folder)
 
-    rest = tagged(log, "rest_point", 3)
+    rest = tagged(points, "rest_point", 3)
     if len(rest) != 1:
-        raise BenchError(f"{log}: expected one rest_point line, found {len(rest)}")
-    iq, itail, common = rest[0]
+        raise BenchError(f"{points}: expected one rest_point line, found {len(rest)}")
+    iq, itail, level = rest[0]
 
     frequency, light_gain, admittance = read_ac(folder / "ac_light.txt")
     heavy_frequency, heavy_gain, _ = read_ac(folder / "ac_heavy.txt")
@@ -283,83 +494,131 @@ def fit(includes, code, folder):
         raise BenchError("the two load runs have different frequency points")
 
     noise = read_table(folder / "noise.txt", 2)
-    swing = tagged(log, "swing_point", 2)
+    swing = np.array(tagged(points, "swing_point", 4))
     if len(swing) != len(SWING_POINTS):
-        raise BenchError(f"{log}: {len(swing)} swing points of {len(SWING_POINTS)}")
+        raise BenchError(f"{points}: {len(swing)} swing points of {len(SWING_POINTS)}")
+    common = tagged(points, "common_input", 2)
+    if len(common) != 1:
+        raise BenchError(f"{points}: expected one common_input line, found {len(common)}")
 
     try:
         gain0 = dc_gain(frequency, light_gain)
         ratio = load_ratio(frequency, light_gain)
         gm, output = transconductance(ratio, load_ratio(frequency, heavy_gain))
         pole = second_pole(frequency, light_gain, gain0, ratio)
-        capacitance = input_capacitance(frequency, admittance)
-        knee = np.mean(swing_limit(swing, KNEE_DROP_DB))
-        vswing, sharpness = soft_clip(knee, np.mean(swing_limit(swing, SWING_DROP_DB)))
+        inputs = input_split(input_capacitance(frequency, admittance), *common[0])
+        inside = float(np.mean(swing_limit(swing[:, :2], SWING_DROP_DB)))
+        outputs, loss = swing_table(swing[:, :2])
+        edges, gain_error = edge_fit(outputs, loss, inside)
+        reach = float(np.max(np.abs(outputs)))
+        if loss_floor(edges, reach) < 0.5:
+            raise ValueError(f"the fitted output conductance falls below half its value at rest within {reach:g} V")
+        order = np.argsort(swing[:, 0])
+        added, capacitance_error = capacitance_fit(swing[order, 0], swing[order, 2] / (2 * math.pi * tone), gm,
+                                                   inside)
+        shifts, shift_error = shift_fit(swing[:, 0], swing[:, 3], inside)
+        lowest = np.min(polynomial_part(np.linspace(-reach, reach, 4001), list(added.values()), inside)[0])
+        if output + lowest <= 0:
+            raise ValueError("the fitted output capacitance turns negative within the swing sweep")
         density = noise[:, 1] / np.abs([interpolate(frequency, light_gain, f) for f in noise[:, 0]])
         white, corner = noise_fit(noise[:, 0], density)
     except ValueError as error:
         raise BenchError(f"fit: {error}") from None
 
-    return {
-        "gm": gm,
-        "rout": gain0 / gm,
-        "cout": output,
-        "cin": capacitance,
-        "fpole": pole,
-        "vswing": vswing,
-        "sharpness": sharpness,
-        "itail": trim.positive(itail, "tail current"),
-        "iq": trim.positive(iq, "supply current"),
-        "vnoise": white,
-        "fcorner": corner,
-    }, common
+    parameters = {"gm": gm, "rout": gain0 / gm, "cout": output, **inputs, "fpole": pole, **edges, **added, **shifts,
+                  "itail": trim.positive(itail, "tail current"), "iq": trim.positive(iq, "supply current"),
+                  "vnoise": white, "fcorner": corner}
+    quality = {"gain_error_db": gain_error, "capacitance_error": capacitance_error, "shift_error": shift_error,
+               "common": level}
+    (folder / "gistel_ota.model").write_text(card(parameters))
+    return parameters, quality
+
+
+def distortion(root, includes, top, folder, setting):
+    """THD of the sign-off thd bench's deck and post script, with the given top level."""
+    wave, tone, periods = thd_settings(root)
+    (folder / wave).unlink(missing_ok=True)
+    run_ngspice(at_gain(thd_deck(root, includes, top), setting), "thd", folder)
+    try:
+        time, value = spectrum.read_wrdata(folder / wave)
+        return spectrum.thd_db(time, value, tone, periods)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"thd in {folder}: {error}") from None
 
 
 def main():
     root = Path.cwd().resolve()
     try:
+        setting = gain_setting()
         header, netlist, folder = signoff_files()
-        parts = {name: folder / name for name in ("trim", "transistors", "fit", "model")}
+        parts = {name: folder / name for name in ("trim", "transistors", "fit", "model", "thd_fit", "thd_transistors",
+                                                   "thd_model")}
         for path in parts.values():
             path.mkdir(exist_ok=True)
         includes = [f'.include "{header}"', f'.include "{netlist}"']
+        transistor_includes = includes + [f'.include "{top_level(root)}"']
+        osdi = osdi_include(root, parts["model"])
 
         # trim on the transistors, then their bandwidth at the corner
-        code = trimmed_code(includes + [f'.include "{top_level(root)}"'], root, parts["trim"])
-        transistors = corner_bandwidth(includes + [f'.include "{top_level(root)}"'], code, parts["transistors"])
+        code = trimmed_code(transistor_includes, root, parts["trim"], setting)
+        transistors = corner_bandwidth(transistor_includes, code, parts["transistors"], setting)
 
         # model parameters from the ota block with its own bias
-        parameters, common = fit(includes, code, parts["fit"])
-        model_card = parts["model"] / "gistel_ota.model"
-        model_card.write_text(card(parameters))
+        tone = thd_settings(root)[1]
+        parameters, quality = fit(includes, code, parts["fit"], tone)
 
         # model in the feedback network
-        model_includes = includes + [f'.include "{osdi_include(root, parts["model"])}"', f'.include "{model_card}"',
+        model_includes = includes + [f'.include "{osdi}"', f'.include "{parts["fit"] / "gistel_ota.model"}"',
                                      f'.include "{model_top(root)}"']
-        model = corner_bandwidth(model_includes, code, parts["model"])
+        model = corner_bandwidth(model_includes, code, parts["model"], setting)
+
+        # distortion at the thd bench's own code, which the model is fitted at too
+        tone_code = deck_code(root)
+        tone_fit = parts["fit"]
+        if tone_code != code:
+            fit(includes, tone_code, parts["thd_fit"], tone)
+            tone_fit = parts["thd_fit"]
+        transistor_thd = distortion(root, includes, top_level(root), parts["thd_transistors"], setting)
+        model_thd = distortion(root, includes + [f'.include "{osdi}"', f'.include "{tone_fit / "gistel_ota.model"}"'],
+                               model_top(root), parts["thd_model"], setting)
+        knee = model_swing(parameters, KNEE_DROP_DB)
+        limit = model_swing(parameters, SWING_DROP_DB)
     except (BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     error_pct = abs(model - transistors) / transistors * 100
     figures = {
+        "gain_setting": f"{setting}",
+        "target_mhz": f"{target_hz(setting) / 1e6:.3f}",
         "code": f"{code}",
         "transistor_bw_mhz": f"{transistors / 1e6:.4f}",
         "model_bw_mhz": f"{model / 1e6:.4f}",
         "bw_error_pct": f"{error_pct:.4f}",
+        "thd_code": f"{tone_code}",
+        "transistor_thd_db": f"{transistor_thd:.2f}",
+        "model_thd_db": f"{model_thd:.2f}",
+        "thd_gap_db": f"{abs(model_thd - transistor_thd):.2f}",
         "model_gain_db": f"{20 * math.log10(parameters['gm'] * parameters['rout']):.2f}",
         "model_gbw_mhz": f"{parameters['gm'] / (2 * math.pi * (LOAD + parameters['cout'])) / 1e6:.3f}",
         "model_gm_us": f"{parameters['gm'] * 1e6:.3f}",
         "model_cout_ff": f"{parameters['cout'] * 1e15:.2f}",
-        "model_cin_ff": f"{parameters['cin'] * 1e15:.2f}",
+        "model_cin_ff": f"{(parameters['cin'] + 2 * parameters['cind']) * 1e15:.2f}",
+        "model_cin_cm_ff": f"{parameters['cin'] * 1e15:.2f}",
+        "model_cin_skew_ff": f"{parameters['cskew'] * 1e15:.3f}",
         "model_pole_mhz": f"{parameters['fpole'] / 1e6:.2f}",
-        "model_swing_v": f"{parameters['vswing']:.4f}",
-        "model_sharpness": f"{parameters['sharpness']:.3f}",
+        "model_knee_v": f"{np.mean(knee):.4f}",
+        "model_swing_v": f"{np.mean(limit):.4f}",
+        "model_edge_slope_mv": f"{parameters['vslope'] * 1e3:.2f}",
+        "model_swing_fit_db": f"{quality['gain_error_db']:.3f}",
+        "model_cswing_fit_ff": f"{quality['capacitance_error'] * 1e15:.3f}",
+        "model_cm_shift_mv": f"{parameters['shift0'] * 1e3:.2f}",
+        "model_cm_fit_mv": f"{quality['shift_error'] * 1e3:.3f}",
         "model_itail_ua": f"{parameters['itail'] * 1e6:.3f}",
         "model_iq_ua": f"{parameters['iq'] * 1e6:.3f}",
         "model_noise_nv": f"{parameters['vnoise'] * math.sqrt(1 + parameters['fcorner'] / NOISE_HZ) * 1e9:.2f}",
         "model_flicker_corner_khz": f"{parameters['fcorner'] / 1e3:.3f}",
-        "transistor_cm_v": f"{common:.4f}",
+        "transistor_cm_v": f"{quality['common']:.4f}",
     }
     if not all(math.isfinite(float(value)) for value in figures.values()):
         print("error: a figure is not a number", file=sys.stderr)

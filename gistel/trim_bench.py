@@ -16,6 +16,8 @@ STOP = 12e-6
 STEP_VOLTS = 10e-3
 EDGE = 1e-9
 MID_CODE = 16
+# trim targets of the 20 dB and 26 dB settings
+TARGETS_HZ = {0: 1.0e6, 1: 0.5e6}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -41,13 +43,32 @@ def checked(code):
     return code
 
 
-def fixture(input_p, input_n, reset):
-    """The benches' own fixture around the top level, with this bench's inputs and reset."""
+def gain_setting():
+    """The gain bit of the row under test, 0 (20 dB) unless the row sets gain."""
+    text = os.environ.get("SIGNOFF_GAIN", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"gain {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"gain {text} is neither 0 nor 1")
+    return int(value)
+
+
+def target_hz(gain):
+    return TARGETS_HZ[gain]
+
+
+def fixture(input_p, input_n, reset, gain=None):
+    """The benches' own fixture around the top level, with this bench's inputs, reset and gain."""
     shared = Path(__file__).resolve().parents[1] / "benches" / "fixture.inc"
     if not shared.exists():
         raise BenchError(f"{shared} is missing")
+    # the fixture's own gain=0 is overridden by the later definition, spares as in at_trim_conditions
     return [
         f'.include "{shared}"',
+        f".param gain={gain_setting() if gain is None else gain}",
+        ".param " + " ".join(f"gain_spare{n}=0" for n in range(20)),
         "vsupply vdd 0 {vdd}",
         f"vsinp sinp 0 {input_p}",
         f"vsinn sinn 0 {input_n}",
@@ -63,7 +84,7 @@ def seconds(number):
     return f"{number * 1e9:g}n"
 
 
-def step_deck(includes, codes, folder):
+def step_deck(includes, codes, folder, gain=None):
     """Deck that runs one step transient per code, alterparam and reset between them."""
     half = STEP_VOLTS / 2
     step_end = STEP_TIME + EDGE
@@ -73,6 +94,7 @@ def step_deck(includes, codes, folder):
         f"pwl(0 0.9 {seconds(STEP_TIME)} 0.9 {seconds(step_end)} {0.9 + half:g})",
         f"pwl(0 0.9 {seconds(STEP_TIME)} 0.9 {seconds(step_end)} {0.9 - half:g})",
         f"pwl(0 {{vdd}} {seconds(RELEASE)} {{vdd}} {seconds(release_end)} 0)",
+        gain,
     )
     lines += [".control", "set num_threads=1"]
     for code in codes:
@@ -82,9 +104,9 @@ def step_deck(includes, codes, folder):
     return "\n".join(lines)
 
 
-def ac_deck(includes, code, folder):
+def ac_deck(includes, code, folder, gain=None):
     lines = ["* gistel trim ac", *includes, code_parameters(code)]
-    lines += fixture("dc 0.9 ac 0.5", "dc 0.9 ac 0.5 180", "pwl(0 0 1 0)")
+    lines += fixture("dc 0.9 ac 0.5", "dc 0.9 ac 0.5 180", "pwl(0 0 1 0)", gain)
     lines += [
         ".control",
         "set num_threads=1",
@@ -146,17 +168,17 @@ def read_table(path, columns):
     return table
 
 
-def read_product(root):
+def read_product(root, gain=0):
     path = root / "gistel" / "rtbw.json"
     try:
         figures = json.loads(path.read_text())
-        return trim.positive(figures["product"], "rise-time-bandwidth product")
+        return trim.positive(figures["settings"][str(gain)]["product"], "rise-time-bandwidth product")
     except (OSError, KeyError, ValueError, TypeError) as error:
         raise BenchError(f"no usable rise-time-bandwidth product in {path}: {error}") from None
 
 
-def rise_times(includes, codes, folder):
-    run_ngspice(step_deck(includes, list(codes), folder), "steps", folder)
+def rise_times(includes, codes, folder, gain=None):
+    run_ngspice(step_deck(includes, list(codes), folder, gain), "steps", folder)
     table = []
     for code in codes:
         time, value = read_columns(folder / step_file(code))
@@ -167,8 +189,8 @@ def rise_times(includes, codes, folder):
     return table
 
 
-def corner_bandwidth(includes, code, folder):
-    run_ngspice(ac_deck(includes, code, folder), "ac", folder)
+def corner_bandwidth(includes, code, folder, gain=None):
+    run_ngspice(ac_deck(includes, code, folder, gain), "ac", folder)
     frequency, magnitude = read_columns(folder / "ac.txt")
     try:
         return trim.corner_frequency(frequency, magnitude)
@@ -215,11 +237,12 @@ def main():
     try:
         header, netlist, folder = signoff_files()
         includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{top_level(root)}"']
-        product = read_product(root)
+        gain = gain_setting()
+        product = read_product(root, gain)
 
         # trim at 27 C and 1.8 V
         rises = rise_times(at_trim_conditions(includes), trim.CODES, folder)
-        code = trim.choose_code_from_rise(rises, product)
+        code = trim.choose_code_from_rise(rises, product, target_hz(gain))
         with open(folder / "codes.csv", "w") as table:
             table.write("code,rise_ns,bw_estimate_mhz\n")
             for entry, rise in rises:

@@ -1,4 +1,4 @@
-.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 rst vdd vss
+.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd vss
 
 * input capacitors, ten 200 fF units a side, top plates on the ota inputs
 xcinp0 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -22,13 +22,21 @@ xcinn7 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn8 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* feedback capacitors, one unit, bottom plates on the outputs
-xcfp xp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcfn xn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* feedback capacitors, two half units a side, bottom plates on the outputs
+* 7 um squares: in the kit's model the pair is within 0.02 % of one 10 um unit, area and perimeter terms taken together
+xcfp0 xp outn sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+
+* second units in for 20 dB, parked on vocm for 26 dB
+xswp vdd vss platep outn vocm gain gain_switch
+xswn vdd vss platen outp vocm gain gain_switch
 
 * feedback resistors and reset
-xrp outn xp rst vtail vdd vss pseudores
-xrn outp xn rst vtail vdd vss pseudores
+xrp outn xp rst vfeed vdd vss pseudores
+xrn outp xn rst vfeed vdd vss pseudores
+xfeed vdd vss vtail vfeed feedbias
 
 * amplifier and its bias
 xota vdd vss xp xn outp outn vcmfb vtail vcasn vcasp ota
@@ -48,6 +56,7 @@ cwxn xn vss 5f
 * bias lines across the core
 cwvcmfb vcmfb vss 10f
 cwvtail vtail vss 10f
+cwvfeed vfeed vss 10f
 cwvcasn vcasn vss 10f
 cwvcasp vcasp vss 10f
 cwim im vss 20f

@@ -1,6 +1,6 @@
 * gistel with the behavioural ota in place of the ota and cmfb transistors
 * the bench that includes this file defines the card ota_model and loads gistel_ota.osdi
-.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 rst vdd vss
+.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd vss
 
 * input capacitors, ten 200 fF units a side, top plates on the ota inputs
 xcinp0 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -24,13 +24,21 @@ xcinn7 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn8 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* feedback capacitors, one unit, bottom plates on the outputs
-xcfp xp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcfn xn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* feedback capacitors, two half units a side, bottom plates on the outputs
+* 7 um squares: in the kit's model the pair is within 0.02 % of one 10 um unit, area and perimeter terms taken together
+xcfp0 xp outn sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+
+* second units in for 20 dB, parked on vocm for 26 dB
+xswp vdd vss platep outn vocm gain gain_switch
+xswn vdd vss platen outp vocm gain gain_switch
 
 * feedback resistors and reset
-xrp outn xp rst vtail vdd vss pseudores
-xrn outp xn rst vtail vdd vss pseudores
+xrp outn xp rst vfeed vdd vss pseudores
+xrn outp xn rst vfeed vdd vss pseudores
+xfeed vdd vss vtail vfeed feedbias
 
 * model of the ota with its cmfb, and the bias that the pseudo-resistors share
 nota xp xn outp outn vocm vdd vss ota_model
@@ -45,6 +53,7 @@ cwoutn outn vss 15f
 cwxp xp vss 5f
 cwxn xn vss 5f
 cwvtail vtail vss 10f
+cwvfeed vfeed vss 10f
 cwvcasn vcasn vss 10f
 cwvcasp vcasp vss 10f
 cwim im vss 20f

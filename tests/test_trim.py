@@ -94,13 +94,18 @@ def test_doubled_time_constant_is_caught():
     assert not within(estimate, 1e6, 0.02)
 
 
-def test_doubled_time_constant_moves_the_code():
+def rise_tables(tau_of_code):
+    """Rise times of every code, as designed and with each time constant doubled."""
     honest, doubled = [], []
     for code in trim.CODES:
-        time, value = single_pole(code_tau(code))
-        honest.append((code, trim.rise_time(time, value, STEP)))
-        time, value = single_pole(2 * code_tau(code))
-        doubled.append((code, trim.rise_time(time, value, STEP)))
+        for table, scale in ((honest, 1), (doubled, 2)):
+            time, value = single_pole(scale * tau_of_code(code))
+            table.append((code, trim.rise_time(time, value, STEP)))
+    return honest, doubled
+
+
+def test_doubled_time_constant_moves_the_code():
+    honest, doubled = rise_tables(code_tau)
     assert trim.choose_code_from_rise(honest, PRODUCT) == 12
     assert trim.choose_code_from_rise(doubled, PRODUCT) != 12
 
@@ -271,3 +276,48 @@ def test_corner_frequency_nan_fails():
     magnitude[50] = math.nan
     with pytest.raises(ValueError):
         trim.corner_frequency(frequency, magnitude)
+
+
+# the 26 dB setting, trimmed to half the bandwidth
+
+HALF_TARGET = 0.5e6
+
+
+def half_code_tau(code):
+    return 2 * code_tau(code)
+
+
+def test_single_pole_at_half_target():
+    tau = 1 / (2 * math.pi * HALF_TARGET)
+    time, value = single_pole(tau)
+    rise = trim.rise_time(time, value, STEP)
+    assert within(trim.bandwidth(rise, PRODUCT), HALF_TARGET, 0.02)
+
+
+def test_doubled_time_constant_moves_the_half_target_code():
+    honest, doubled = rise_tables(half_code_tau)
+    assert trim.choose_code_from_rise(honest, PRODUCT, HALF_TARGET) == 12
+    assert trim.choose_code_from_rise(doubled, PRODUCT, HALF_TARGET) != 12
+    assert trim.choose_code_from_rise(honest, PRODUCT) != 12
+
+
+def test_half_target_choice_independent_of_order():
+    table = [(code, code_bandwidth(code) / 2 * 1.05) for code in trim.CODES]
+    shuffled = table[:]
+    random.Random(5).shuffle(shuffled)
+    choices = {trim.choose_code(order, HALF_TARGET) for order in (table, table[::-1], shuffled)}
+    assert choices == {11}
+    tied = [(10, 0.45e6), (11, 0.475e6), (13, 0.525e6), (14, 0.55e6)]
+    assert trim.choose_code(tied, HALF_TARGET) == 11
+    assert trim.choose_code(tied[::-1], HALF_TARGET) == 11
+
+
+def test_truncated_or_nan_record_at_half_target_fails():
+    tau = 1 / (2 * math.pi * HALF_TARGET)
+    time, value = single_pole(tau, stop=STEP + 3 * tau)
+    with pytest.raises(ValueError):
+        trim.rise_time(time, value, STEP)
+    time, value = single_pole(tau)
+    value[len(value) // 3] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        trim.rise_time(time, value, STEP)

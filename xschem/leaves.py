@@ -133,7 +133,7 @@ P = "pfet_01v8"
 # the feed's gate bias keeps within 70 mohm to 5 gohm at every corner
 pseudores = Cell(
     "pseudores",
-    ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vtail", "in"), ("vdd", "inout"), ("vss", "inout")],
+    ports=[("vout", "inout"), ("vin", "inout"), ("rst", "in"), ("vfeed", "in"), ("vdd", "inout"), ("vss", "inout")],
     devices=[
         Mos("mfa", P, d="vout", g="gate", s="feed", b="vout", w=0.42, l=4, nf=1,
             why="feed, gate a follower's vgs below the feed node, 75 mohm at 125 C; its well is on its outer end, "
@@ -141,12 +141,14 @@ pseudores = Cell(
             "cannot discharge below 27 C, which rectifies the swing"),
         Mos("mfb", P, d="quiet", g="gate", s="feed", b="quiet", w=0.42, l=4, nf=1,
             why="feed twin, well on its outer end, so that either half-cycle sees the same forward body bias"),
-        Mos("mfollow", N, d="vdd", g="feed", s="gate", b="gate", w=2, l=1, nf=1,
-            why="follower, its vgs tracks the feed's threshold over process; in a p-well over deep n-well with "
-            "its body on its source, because body effect grew its vgs as the feed rose with the output, and the "
-            "feed then rectified the output swing"),
-        Mos("msink", N, d="gate", g="vtail", s="vss", b="vss", w=4, l=20, nf=1,
-            why="follower bias, about 1 uA, keeps the feed's current far above junction leakage"),
+        Mos("mfollow", N, d="vdd", g="feed", s="gate", b="gate", w=0.42, l=2, nf=1,
+            why="follower, a copy of the replica follower in feedbias, so its vgs is the feed's vsg at the "
+            "replica's current; weak, so that a vgs of 0.86 V at sf -40 C stays under a few microamperes; in a "
+            "p-well over deep n-well with its body on its source, because body effect grew its vgs as the feed rose "
+            "with the output, and the feed then rectified the output swing"),
+        Mos("msink", N, d="gate", g="vfeed", s="vss", b="vss", w=8, l=2, nf=1,
+            why="follower bias from feedbias, the replica sink's twin; wide for its vdsat, the gate node falls "
+            "to 0.12 V at the negative output peak at sf -40 C"),
         Mos("mhold", N, d="vss", g="quiet", s="vss", b="vss", w=8.5, l=8.5, nf=1,
             why="0.6 pF, corner of the feed near 3 khz at 125 C"),
         Mos("m1", P, d="quiet", g="mid1", s="mid1", b="quiet", w=0.42, l=1, nf=1,
@@ -157,8 +159,10 @@ pseudores = Cell(
         Mos("mreset", PL, d="vin", g="rst_b", s="quiet", b="quiet", w=0.42, l=0.35, nf=1,
             why="to the quiet node, not the output: off, an lvt at 125 C and 1.62 V leaks exponentially "
             "in the output swing"),
-        Mos("mresetq", PL, d="quiet", g="rst_b", s="vout", b="quiet", w=0.42, l=0.35, nf=1,
-            why="resets the quiet node, which the feed alone brings up in milliseconds when cold"),
+        Mos("mresetq", P, d="quiet", g="rst_b", s="vout", b="quiet", w=0.42, l=0.5, nf=1,
+            why="resets the quiet node, which the feed alone brings up in milliseconds when cold; regular vt, "
+            "because an lvt device here leaked on each positive output peak at fs, 125 C, 1.62 V and pumped "
+            "quiet up by 54 mV"),
         Mos("minvp", PL, d="rst_b", g="rst", s="vdd", b="vdd", w=0.42, l=0.35, nf=1, why="reset inverter"),
         Mos("minvn", N, d="rst_b", g="rst", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="reset inverter"),
         Diode("dwellquiet", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="quiet",
@@ -176,4 +180,63 @@ pseudores = Cell(
     ],
 )
 
-CELLS = [ota, biasgen, trim_mirror, cmfb, pseudores]
+# Replica of the feed's bias. The loop sets the follower current at which a follower's vgs equals
+# the vsg of a feed device at ireplica/8, so the feed holds 2 ut / (ireplica/8) over every skew.
+feedbias = Cell(
+    "feedbias",
+    ports=SUPPLIES + [("vtail", "in"), ("vfeed", "out")],
+    devices=[
+        Mos("mref", N, d="refp", g="vtail", s="vss", b="vss", w=0.42, l=16, nf=1,
+            why="about 100 nA from the tail bias; not 20 um long, where the kit's ss bin has a negative pclm"),
+        Mos("mrefp", PL, d="refp", g="refp", s="vdd", b="vdd", w=2, l=1, nf=1,
+            why="wide diode, weak inversion, for the 1:95 step down"),
+        Mos("mirep", PL, d="vfeed", g="refp", s="vdd", b="vdd", w=0.42, l=8, nf=1,
+            why="about 1 nA into the loop node, the current that the eight feed replicas must match"),
+    ]
+    + units("mrep", 8, dict(model="pfet_01v8", w=0.42, l=4, nf=1),
+            "feed replicas, each at an eighth of the reference, about 150 pA, 450 mohm a feed pair at 125 C",
+            d="sense", g="replica", s="vdd", b="vdd")
+    + [
+        Mos("msense", N, d="sense", g="sense", s="vss", b="vss", w=0.42, l=2, nf=1,
+            why="diode, small so that its pole stays above 200 kHz at nanoamperes"),
+        Mos("mcompare", N, d="vfeed", g="sense", s="vss", b="vss", w=0.42, l=2, nf=1,
+            why="returns the replicas' current against the reference at vfeed"),
+        Mos("mfollow", N, d="vdd", g="vdd", s="replica", b="replica", w=0.42, l=2, nf=1,
+            why="replica follower, twin of the followers in pseudores, body on its source"),
+        Mos("msink", N, d="replica", g="vfeed", s="vss", b="vss", w=8, l=2, nf=1,
+            why="replica sink, twin of the sinks in pseudores"),
+        Mos("mcomp", "pfet_01v8", d="vdd", g="vfeed", s="vdd", b="vdd", w=5, l=5, nf=1,
+            why="about 0.2 pF, the loop's dominant pole below 30 kHz"),
+        Diode("dfollowwell", "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor", anode="replica", cathode="vdd",
+              area=12, pj=14, why="replica follower's p-well to the deep n-well on vdd, 4 x 3 um"),
+        Diode("ddeepwell", "sky130_fd_pr__model__parasitic__diode_ps2dn", anode="vss", cathode="vdd",
+              area=42, pj=26, why="deep n-well to the substrate, 7 x 6 um"),
+        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd",
+              area=60, pj=32, why="well of the replicas, the reference mirror and the capacitor"),
+    ],
+)
+
+gain_switch = Cell(
+    "gain_switch",
+    ports=SUPPLIES + [("plate", "inout"), ("vout", "inout"), ("vocm", "in"), ("gain", "in")],
+    devices=[
+        Mos("mno", N, d="plate", g="gain_b", s="vout", b="vss", w=2, l=0.15, nf=1,
+            why="output gate, carries the low half of the swing; with the pmos under 3 kohm at ss_cold, "
+            "a zero with 100 fF above 500 MHz"),
+        Mos("mpo", PL, d="plate", g="gain_d", s="vout", b="vdd", w=4, l=0.35, nf=1,
+            why="output gate, carries the high half, where the nmos has 0.4 V of drive at 1.62 V"),
+        Mos("mnc", N, d="plate", g="gain_d", s="vocm", b="vss", w=1, l=0.15, nf=1,
+            why="parks the plate at vocm when the unit is out, no signal through it"),
+        Mos("mpc", PL, d="plate", g="gain_b", s="vocm", b="vdd", w=1, l=0.35, nf=1, why="parking gate"),
+        Mos("minvp", PL, d="gain_b", g="gain", s="vdd", b="vdd", w=0.84, l=0.35, nf=1,
+            why="control buffer, so that the pin sees one inverter; with the switch gates on the pin, the "
+            "register's gate-level flip-flop did not take a 1 in the sign-off runs"),
+        Mos("minvn", N, d="gain_b", g="gain", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="control buffer"),
+        Mos("mbufp", PL, d="gain_d", g="gain_b", s="vdd", b="vdd", w=0.84, l=0.35, nf=1, why="second stage"),
+        Mos("mbufn", N, d="gain_d", g="gain_b", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="second stage"),
+        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd",
+              area=16, pj=16, why="well of the four pmos, 4 x 4 um"),
+    ],
+)
+
+CELLS = [ota, biasgen, trim_mirror, cmfb, pseudores, feedbias, gain_switch]

@@ -14,7 +14,7 @@ L 4 -80 80 -80 -20 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vout dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=vin dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=rst dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=vtail dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=vfeed dir=in}
 B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
 L 7 100 0 80 0 {}
@@ -24,7 +24,7 @@ T {vin} 75 15 0 1 0.15 0.15 {}
 L 7 -100 0 -80 0 {}
 T {rst} -75 -5 0 0 0.15 0.15 {}
 L 7 -100 20 -80 20 {}
-T {vtail} -75 15 0 0 0.15 0.15 {}
+T {vfeed} -75 15 0 0 0.15 0.15 {}
 L 7 100 40 80 40 {}
 T {vdd} 75 35 0 1 0.15 0.15 {}
 L 7 100 60 80 60 {}
