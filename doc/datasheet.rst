@@ -169,6 +169,52 @@ Every figure below is the worst over the corners that its row names, taken from 
 
 .. include:: datasheet_tables.rst
 
+The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside the corners above. ``make skew`` runs them at 1.62 V, at -40 and 125 C, with 30 mismatch samples for ``op``, and writes ``doc/skew.csv``.
+
+.. list-table:: Skew libraries at 1.62 V (``make skew``, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - sf, -40 C
+     - sf, 125 C
+     - fs, -40 C
+     - fs, 125 C
+   * - feed pair resistance (Mohm)
+     - 319
+     - 245
+     - 206
+     - 160
+   * - OTA input against output common mode, worst sample (mV)
+     - 0.96
+     - 16.2
+     - 0.60
+     - 10.0
+   * - output offset, sigma of 30 samples (mV)
+     - 0.89
+     - 2.07
+     - 0.77
+     - 1.37
+   * - output common-mode error, worst sample (mV)
+     - 45.8
+     - 33.5
+     - 20.2
+     - 14.6
+   * - gain at 10 kHz, 20 dB (dB)
+     - 20.03
+     - 20.04
+     - 20.03
+     - 20.08
+   * - THD at 0.8 Vpp and 20 kHz, 20 dB (dB)
+     - -83.0
+     - -63.0
+     - -85.9
+     - -64.6
+   * - THD at 0.8 Vpp and 20 kHz, 26 dB (dB)
+     - -81.8
+     - -57.2
+     - -83.8
+     - -58.5
+
 Typical characteristics
 -----------------------
 
