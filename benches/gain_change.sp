@@ -6,33 +6,17 @@
 
 * power-up as in the top bench, so every flip-flop starts from a ramp and not from an operating point
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vrstn rstn_drive 0 pwl(0 0 {load} 0 {load+edge} {vdd})
 
-* register write at 1 MHz from the reset word (gain 0, code 12), timed as in the top bench, after start-up
-.param d0={write} d1={write+period} d2={write+2*period} d3={write+3*period} d4={write+4*period} d5={write+5*period}
-.param d6={write+6*period} d7={write+7*period} half={period/2} quarter={period/4}
-.param pulse={d7+period}
-vsdi sdi_drive 0 pwl(0 0 {d0} 0 {d0+edge} {gain*vdd} {d1} {gain*vdd} {d1+edge} {b4*vdd} {d2} {b4*vdd} {d2+edge} {b3*vdd}
-+ {d3} {b3*vdd} {d3+edge} {b2*vdd} {d4} {b2*vdd} {d4+edge} {b1*vdd} {d5} {b1*vdd} {d5+edge} {b0*vdd} {d6} {b0*vdd}
-+ {d6+edge} 0)
-vsle sle_drive 0 pwl(0 0 {d6} 0 {d6+edge} {vdd} {d7} {vdd} {d7+edge} 0)
-vsclk sclk_drive 0 pwl(0 0
-+ {d0+half} 0 {d0+half+edge} {vdd} {d1-quarter} {vdd} {d1-quarter+edge} 0
-+ {d1+half} 0 {d1+half+edge} {vdd} {d2-quarter} {vdd} {d2-quarter+edge} 0
-+ {d2+half} 0 {d2+half+edge} {vdd} {d3-quarter} {vdd} {d3-quarter+edge} 0
-+ {d3+half} 0 {d3+half+edge} {vdd} {d4-quarter} {vdd} {d4-quarter+edge} 0
-+ {d4+half} 0 {d4+half+edge} {vdd} {d5-quarter} {vdd} {d5-quarter+edge} 0
-+ {d5+half} 0 {d5+half+edge} {vdd} {d6-quarter} {vdd} {d6-quarter+edge} 0
-+ {d6+half} 0 {d6+half+edge} {vdd} {d7-quarter} {vdd} {d7-quarter+edge} 0)
-rsclk sclk_drive sclk 1k
-rsdi sdi_drive sdi 1k
-rsle sle_drive sle 1k
-rrstn rstn_drive rst_n 1k
-xreg sclk sdi sle rst_n sdo gain trim4 trim3 trim2 trim1 trim0 vdd 0 trim_reg
+* register write from the reset word (gain 0, code 12), after start-up
+.include serial_write.inc
+.param pulse={write+8*period}
 
 * the documented procedure: a 10 us rst pulse one period after the load edge
 vrst rst 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+edge} 0 {pulse} 0 {pulse+edge} {vdd} {pulse+width} {vdd}
 + {pulse+width+edge} 0)
+
+* the bit written, for the check that it landed
+vexpect gain_written 0 {gain}
 
 * inputs at rest
 vsinp sinp 0 0.9
@@ -40,7 +24,7 @@ vsinn sinn 0 0.9
 
 .control
 set num_threads=1
-save outp outn xdut.xp xdut.xn v(gain) sclk
+save outp outn xdut.xp xdut.xn v(gain) v(gain_written) vdd sclk
 tran 50n 500u 0 50n
 
 * from the load edge that changes gain until common modes and differential output stay within 50 mV
@@ -62,9 +46,15 @@ print disturbance_mv
 * counted from the edge even when nothing moves past 50 mV
 let worst = worst + (time le change_edge)
 meas tran gain_set find v(gain) at=490u
+meas tran gain_expected find v(gain_written) at=490u
+meas tran supply find v(vdd) at=490u
 meas tran settled when worst=0.05 cross=last
-let change_us = (settled - change_edge)*1e6
+
+* a bit that did not land counts as a change that never settles
+let missed = abs((gain_set gt supply/2) - gain_expected)
+let change_us = (settled - change_edge)*1e6 + 1e6*missed
 print gain_set
+print missed
 print change_us
 .endc
 .end

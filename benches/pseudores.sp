@@ -5,7 +5,7 @@ vground vss 0 0
 vreset rst 0 0
 vout vout 0 1.0
 
-* follower bias from one bias unit at the nominal current
+* one tail bias unit at the nominal current, into the replica loop that biases the followers
 ibias vdd vtail 2.5u
 xunit vtail vtail vss vss sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed vdd vss vtail vfeed feedbias

@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - Process skew moves the feed off its bias. At ``sf``, -40 C, 1.62 V the feed conducts picoamperes, and GMIN on ``quiet`` puts the OTA inputs 127 mV below the outputs, with an offset sigma of 22.7 mV over 30 samples. At ``fs``, 125 C, 1.62 V the feed is near 22 Mohm and THD is -56.9 dB.
      - serious
      - The follower's current is set by a replica loop in the new leaf ``feedbias``: eight copies of a feed device must carry a reference current at a Vsg equal to a copy follower's Vgs, and each pseudo-resistor's follower and sink are twins of the copy. The feed pair is then about 2 Ut over an eighth of the reference in every library.
-     - ``make skew``: ``vicm_error_mv`` at most 0.96 mV at ``sf`` -40 C and 16.2 mV at ``sf`` 125 C, offset sigma 0.77 to 2.07 mV, feed pair 160 to 319 Mohm, THD at ``fs`` 125 C -64.6 dB (20 dB) and -58.5 dB (26 dB). Standalone runs of the ``feed`` deck: 144 to 343 Mohm over the five libraries at -40 and 125 C, and the OTA input within 0.7 mV of its position with GMIN at 1e-15 S. Met.
+     - ``make skew``: ``vicm_error_mv`` at most 0.96 mV at ``sf`` -40 C and 16.2 mV at ``sf`` 125 C, offset sigma 0.77 to 2.07 mV, feed pair 160 to 319 Mohm, THD at ``fs`` 125 C -64.6 dB (20 dB) and -58.5 dB (26 dB). ``feed`` (``signoff sim`` on a scratch configuration of tt, ss, ff, sf and fs at -40 and 125 C, 1.62 V): 142 to 340 Mohm. ``feed_loop`` (project row ``feed_loop_pm``): the replica loop's phase margin is 96.8 to 99.8 deg at the five corners. Standalone copies of that deck with ``.option gmin`` at 1e-12 and 1e-15 S (not committed): the OTA input moves by at most 0.69 mV. Met.
    * - 13
      - ``top`` wrote the reset code 12, so a register whose serial port did nothing passed ``trim_write``.
      - serious

@@ -154,7 +154,7 @@ Feed bias over process skew
 
 The feed's gate sat one NMOS follower Vgs (1 uA from ``vtail``) below the feed node, which tracks the PMOS threshold only when both devices move together. In the kit's ``sf`` library at -40 C and 1.62 V the feed conducted picoamperes, GMIN on the wells of ``quiet`` pulled the OTA inputs 127.2 mV below the outputs (``op``), and the output offset over 30 mismatch samples had a sigma of 22.7 mV. In ``fs`` at 125 C the feed pair was about 22 Mohm and THD was -56.9 dB.
 
-The follower current is now set by a replica loop in the new leaf ``feedbias``. Eight copies of a feed device, with their sources on ``vdd``, must carry a reference current of a few nanoamperes (``mirep``, stepped down from ``vtail``) at a Vsg equal to the Vgs of a copy of the follower, and the loop moves the common sink gate ``vfeed`` until they do. Each pseudo-resistor's follower and sink are twins of the replica's, so each feed device conducts about an eighth of the reference at zero Vds, and a feed pair is about 2 Ut over that current, which follows temperature but not process. The ``feed`` bench gives 144 to 343 Mohm over tt, ss, ff, sf and fs at -40 and 125 C (1.62 V), and with GMIN at 1e-15 S the OTA input moves by less than 0.7 mV (standalone runs of the same deck). ``make skew`` gives the figures in ``doc/skew.csv``: the OTA input common mode within 16.2 mV of the output's and an offset sigma of at most 2.07 mV at the four skew crossings, and THD at ``fs``, 125 C, 1.62 V of -64.6 dB at 20 dB and -58.5 dB at 26 dB (with the reset switch of the last entry below).
+The follower current is now set by a replica loop in the new leaf ``feedbias``. Eight copies of a feed device, with their sources on ``vdd``, must carry a reference current of a few nanoamperes (``mirep``, stepped down from ``vtail``) at a Vsg equal to the Vgs of a copy of the follower, and the loop moves the common sink gate ``vfeed`` until they do. Each pseudo-resistor's follower and sink are twins of the replica's, so each feed device conducts about an eighth of the reference at zero Vds, and a feed pair is about 2 Ut over that current, which follows temperature but not process. The loop's phase margin, opened at the replica sink's gate, is 96.8 to 99.8 deg at the five corners (``feed_loop``, held by the project row ``feed_loop_pm``). The ``feed`` bench gives 142 to 340 Mohm over tt, ss, ff, sf and fs at -40 and 125 C (``signoff sim`` on a scratch configuration of those ten corners at 1.62 V), and the OTA input moves by at most 0.69 mV between GMIN of 1e-12 and 1e-15 S (standalone copies of the deck, not committed). ``make skew`` gives the figures in ``doc/skew.csv``: the OTA input common mode within 16.2 mV of the output's and an offset sigma of at most 2.07 mV at the four skew crossings, and THD at ``fs``, 125 C, 1.62 V of -64.6 dB at 20 dB and -58.5 dB at 26 dB (with the reset switch of the last entry below).
 
 Broken kit bin at 0.42/20 in ss
 -------------------------------

@@ -189,12 +189,12 @@ feedbias = Cell(
         Mos("mref", N, d="refp", g="vtail", s="vss", b="vss", w=0.42, l=16, nf=1,
             why="about 100 nA from the tail bias; not 20 um long, where the kit's ss bin has a negative pclm"),
         Mos("mrefp", PL, d="refp", g="refp", s="vdd", b="vdd", w=2, l=1, nf=1,
-            why="wide diode, weak inversion, for the 1:95 step down"),
+            why="wide diode in weak inversion, so that mirep steps the current down about forty times"),
         Mos("mirep", PL, d="vfeed", g="refp", s="vdd", b="vdd", w=0.42, l=8, nf=1,
-            why="about 1 nA into the loop node, the current that the eight feed replicas must match"),
+            why="2 to 5 nA into the loop node over the corners, the current that the eight feed replicas must match"),
     ]
     + units("mrep", 8, dict(model="pfet_01v8", w=0.42, l=4, nf=1),
-            "feed replicas, each at an eighth of the reference, about 150 pA, 450 mohm a feed pair at 125 C",
+            "feed replicas, each at an eighth of the reference, 0.3 to 0.6 nA, so a feed pair is 140 to 340 mohm",
             d="sense", g="replica", s="vdd", b="vdd")
     + [
         Mos("msense", N, d="sense", g="sense", s="vss", b="vss", w=0.42, l=2, nf=1,
@@ -206,7 +206,7 @@ feedbias = Cell(
         Mos("msink", N, d="replica", g="vfeed", s="vss", b="vss", w=8, l=2, nf=1,
             why="replica sink, twin of the sinks in pseudores"),
         Mos("mcomp", "pfet_01v8", d="vdd", g="vfeed", s="vdd", b="vdd", w=5, l=5, nf=1,
-            why="about 0.2 pF, the loop's dominant pole below 30 kHz"),
+            why="about 0.2 pF, the loop's dominant pole"),
         Diode("dfollowwell", "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor", anode="replica", cathode="vdd",
               area=12, pj=14, why="replica follower's p-well to the deep n-well on vdd, 4 x 3 um"),
         Diode("ddeepwell", "sky130_fd_pr__model__parasitic__diode_ps2dn", anode="vss", cathode="vdd",

@@ -83,6 +83,7 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 | the same in the 26 dB setting (project row) | trim | 0.30 to 0.80 MHz | extracted core | 0.504 MHz | 0.405 MHz (ss_hot), 0.587 MHz (ff_cold) |
 | differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | extracted core | 89.4 deg | 89.4 deg (ss_hot), 90.1 deg at 26 dB |
 | common-mode phase margin, codes 0, 12, 31 | stb | at least 55 deg | extracted core | 72.2 deg | 67.7 deg (ff_hot), 66.1 deg at 26 dB |
+| phase margin of the feed's replica loop (project row) | feed_loop | at least 60 deg | schematic | 99.8 deg | 96.8 deg (ff_cold) |
 | THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | extracted core | -88.5 dB | -70.5 dB (ss_hot), -67.3 dB at the crossing |
 | THD at 0.8 Vpp, 20 kHz, 26 dB (project row) | thd | at most -55 dB | extracted core | -82.1 dB | -64.6 dB (ss_hot) |
 | input noise, 1 kHz to 1 MHz | noise | at most 80 uV | extracted core | 35.3 uV | 43.2 uV (ff_hot) |
