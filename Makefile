@@ -92,7 +92,8 @@ build/model/gistel_ota.osdi: model/gistel_ota.va
 
 all check signoff: build/model/gistel_ota.osdi
 
-# op over 30 mismatch samples, ac and thd in both settings at sf and fs, -40 and 125 C, 1.62 V, into doc/skew.csv
+# feed, op over 30 mismatch samples, ac and thd in both settings at sf and fs, -40 and 125 C, 1.62 V, and the
+# register word written by top in both settings at 1.62 and 1.98 V, into doc/skew.csv
 .PHONY: skew
 skew: build/cells.spice $(LOGIC) $(LAYOUTS)
 	$(PYTHON) -m gistel.skew --csv doc/skew.csv

@@ -11,7 +11,7 @@ vrst rst 0 0
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vocm
 
 * input scaled by the gain at 20 kHz, so the output is 0.8 Vpp wherever the gain lands
 op
@@ -34,6 +34,9 @@ let tone = (v(outp)+v(outn))/2
 meas tran tone_cm avg tone from=200u to=600u
 let cm_shift_mv = (tone_cm - $rest_cm)*1000
 print cm_shift_mv
+meas tran target avg v(vocm) from=200u to=600u
+let cm_error_mv = (tone_cm - target)*1000
+print cm_error_mv
 linearize vout
 wrdata thd_wave.txt vout
 .endc

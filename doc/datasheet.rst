@@ -4,16 +4,16 @@ gistel
 Capacitively coupled, fully differential front-end amplifier for SKY130
 -----------------------------------------------------------------------
 
-gistel amplifies a differential sensor signal by 20 dB with a -3 dB bandwidth that is trimmed to 1 MHz in production, or by 26 dB with a bandwidth trimmed to 0.5 MHz. It runs from 1.62 to 1.98 V and from -40 to 125 C and accepts an input at any DC level, because each input is coupled through a 2 pF MIM capacitor. The output common mode is set by the ``vocm`` pin. A serial register holds the gain bit and a 5-bit code, which scales every bias current of the amplifier and with it the bandwidth.
+gistel amplifies a differential sensor signal by 20 dB with a -3 dB bandwidth that is trimmed to 1 MHz in production, or by 26 dB with a bandwidth trimmed to 0.5 MHz. It runs from 1.62 to 1.98 V and from -40 to 125 C and accepts an input at any DC level, because each input is coupled through 2.04 pF of MIM capacitance. The output common mode is set by the ``vocm`` pin. A serial register holds the gain bit and a 5-bit code, which scales every bias current of the amplifier and with it the bandwidth.
 
-The core is a telescopic cascode OTA with an NMOS input pair. Each feedback capacitor is two 100 fF units, and in the 26 dB setting one unit of each side is taken out of the loop by a switch on its output-side plate and parked on ``vocm``. A MOS pseudo-resistor across the fixed unit sets the DC level of the OTA inputs, and a continuous-time differential-difference CMFB holds the outputs at ``vocm``.
+The core is a telescopic cascode OTA with an NMOS input pair. Every capacitor of the gain network is one 7 um ``cap_mim_m3_1`` unit of 102 fF, so the gain is a count of units: twenty for each input capacitor and two for each feedback capacitor (20/2), and in the 26 dB setting one unit of each side is taken out of the loop by a switch on its output-side plate and parked on ``vocm`` (20/1). A MOS pseudo-resistor across the fixed unit sets the DC level of the OTA inputs, and a continuous-time differential-difference CMFB holds the outputs at ``vocm``.
 
 Block diagram
 -------------
 
 ::
 
-              Cin 2 pF                                  Cf 2 x 100 fF, pseudores, gain_switch
+              Cin 20 units                              Cf 2 units, pseudores, gain_switch
     inp ------||------+----------------------------+------||------+------- outn
                       | xp                          |              |
                       +---------[   ota   ]---------+--------------+
@@ -169,9 +169,9 @@ Every figure below is the worst over the corners that its row names, taken from 
 
 .. include:: datasheet_tables.rst
 
-The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside the corners above. ``make skew`` runs them at 1.62 V, at -40 and 125 C, with 30 mismatch samples for ``op``, and writes ``doc/skew.csv``.
+The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside the corners above. ``make skew`` runs them at 1.62 V, at -40 and 125 C, with 30 mismatch samples for ``op``, repeats the register write of ``top`` at 1.62 and 1.98 V, and records the figures in ``doc/skew.csv``.
 
-.. list-table:: Skew libraries at 1.62 V (``make skew``, extracted core)
+.. list-table:: Skew libraries at 1.62 V, the register word also at 1.98 V (``make skew``, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -185,25 +185,25 @@ The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside
      - 206
      - 160
    * - OTA input against output common mode, worst sample (mV)
-     - 0.96
-     - 16.2
-     - 0.60
-     - 10.0
+     - 0.95
+     - 16.0
+     - 0.54
+     - 9.2
    * - output offset, sigma of 30 samples (mV)
-     - 0.89
-     - 2.07
-     - 0.77
-     - 1.37
-   * - output common-mode error, worst sample (mV)
-     - 45.8
-     - 33.5
-     - 20.2
-     - 14.6
+     - 1.04
+     - 2.37
+     - 0.88
+     - 1.63
+   * - output common-mode error at rest, worst sample (mV)
+     - 45.7
+     - 33.0
+     - 20.1
+     - 17.4
    * - gain at 10 kHz, 20 dB (dB)
-     - 20.03
-     - 20.04
-     - 20.03
-     - 20.08
+     - 19.96
+     - 19.97
+     - 19.96
+     - 20.01
    * - THD at 0.8 Vpp and 20 kHz, 20 dB (dB)
      - -83.0
      - -63.0
@@ -214,6 +214,26 @@ The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside
      - -57.2
      - -83.8
      - -58.5
+   * - THD at 0.8 Vpp and 20 kHz, 26 dB, code 31 (dB)
+     - -83.7
+     - -54.4
+     - -88.3
+     - -53.5
+   * - output common mode against ``vocm`` under the tone, 20 dB (mV)
+     - -84.7
+     - -39.6
+     - -36.8
+     - 8.1
+   * - word held after a write of 19 at 1.62 and 1.98 V
+     - 19
+     - 19
+     - 19
+     - 19
+   * - word held after a write of 51 at 1.62 and 1.98 V
+     - 51
+     - 51
+     - 51
+     - 51
 
 Typical characteristics
 -----------------------
@@ -241,7 +261,7 @@ Behavioural model
 
 The ``model`` bench fits the parameters at each corner from the extracted OTA with its own bias, CMFB and trim mirror, at the code that the production trim picks on the transistors in the setting under test. Gain, transconductance and output capacitance come from AC runs with 1 and 2 pF loads, the second pole from the phase at unity gain, the input capacitance at 1 MHz, and the noise from ``.noise``. The incremental gain, output capacitance and common mode against swing come from 129 points of the differential output with the input common mode held at its closed-loop level. The bench then runs the model in the feedback network, compares the trimmed bandwidth with the transistors', and compares the model's THD at 0.8 Vpp and 20 kHz with the transistors' from the ``thd`` bench's own deck (``model_thd``).
 
-.. list-table:: Model against transistors (``signoff sim signoff/gistel.toml model`` at each corner's own conditions, run when the model was fitted, before the last change of the quiet node's reset switch and of the feedback unit size; this revision's ``model_thd`` and ``model_agreement`` figures are in the tables above)
+.. list-table:: Model against transistors (``signoff sim signoff/gistel.toml model`` at each corner's own conditions, run when the model was fitted, before the last change of the quiet node's reset switch and before the gain network became one unit size; this revision's ``model_thd`` and ``model_agreement`` figures are in the tables above)
    :header-rows: 1
 
    * - Figure
@@ -297,19 +317,19 @@ The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gis
      - 26 dB bandwidth (MHz)
    * - tt
      - 12
-     - 0.9859
+     - 0.9918
      - 10
-     - 0.5043
+     - 0.5072
    * - ss
      - 13
-     - 1.0135
+     - 1.0134
      - 10
-     - 0.5077
+     - 0.5076
    * - ff
-     - 13
-     - 1.0100
+     - 12
+     - 0.9931
      - 10
-     - 0.4982
+     - 0.5039
 
 Trim register
 -------------
@@ -362,7 +382,9 @@ The register holds a 6-bit word. A write shifts it in on ``sdi``, one bit on eac
      - 50 ns
      -
 
-The register is taken through the stock OpenROAD flow on ``sky130hd`` by ``make flow``, and its slack with a 5 % derate is in the table above. In the ``top`` bench the register is its gate-level netlist from Yosys on the kit's cell netlists, powered from ``vdd``. That bench ramps the supply with ``rst`` high and ``rst_n`` low, writes the gain bit of the setting under test and code 19 at 1 MHz through 1 kOhm with 1 ns edges, the data changing a quarter period after each falling clock edge, releases ``rst`` and then measures the gain of a 10 kHz tone. Code 19 differs from the reset code in every bit, and the ``trim_write`` row checks that the register holds the whole written word at every corner.
+The register is taken through the stock OpenROAD flow on ``sky130hd`` by ``make flow``, and its slack with a 5 % derate is in the table above. In the ``top`` bench the register is its gate-level netlist from Yosys on the kit's cell netlists, powered from ``vdd``. That bench ramps the supply with ``rst`` high and ``rst_n`` low, writes the gain bit of the setting under test and code 19 at 1 MHz through 1 kOhm with 1 ns edges, the data changing a quarter period after each falling clock edge, releases ``rst`` and then measures the gain of a 10 kHz tone. Code 19 differs from the reset code in every bit, and the ``trim_write`` row checks that the register holds the whole written word at every corner. ``make skew`` writes both settings' words at the kit's ``sf`` and ``fs`` libraries at -40 and 125 C, 1.62 and 1.98 V.
+
+A deck that runs the register's gate-level cells together with the amplifier must set ``.options reltol=1e-4``. At ngspice's default tolerance one time step can span a whole clock edge and carry a flip-flop's master latch past its trip point, and the register then holds a wrong word (seen at ``fs`` and ``sf``, -40 C). Gear integration at the default tolerance loses a bit as well.
 
 Conditions for use
 ------------------
@@ -371,18 +393,18 @@ Each output must be loaded with 1 pF, wiring and next stage included. The trim r
 
 ``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 495 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
 
-An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it (review finding Q5, from the reviewer's own deck at ss_cold). A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
+An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it (review finding Q5). A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
 
 The word is written through ``trim_reg`` as six data edges and one load edge. A load edge alone copies the shift register again and does not change it.
 
 To change the gain setting, write the new gain bit with the code trimmed for that setting, with the input at rest, and then give a 10 us ``rst`` pulse. Moving a unit's plate between ``vocm`` and the output at rest moves almost no charge onto the OTA input, and the pulse clears what it does move. The ``gain_change`` row holds the time from the load edge until both common modes and the differential output stay within 50 mV of their final values.
 
-A common-mode step at the input reaches the OTA inputs through the input capacitors. The pseudo-resistors restore the OTA input common mode with a time constant of tens of milliseconds at 125 C and of seconds or longer when cold (review finding R2), so a common-mode step of more than about 50 mV at the input must be followed by a ``rst`` pulse with the input at rest.
+A common-mode step at the input reaches the OTA inputs through the input capacitors. The pseudo-resistors restore the OTA input common mode with a time constant of about 6 ms at 125 C and of seconds or longer at 27 C and below (review finding F2). After a 100 mV step the OTA input common mode is still 85.0 mV off the output's 2 ms later at tt and 49.8 mV off at ss_hot (``signoff sim signoff/gistel.toml cmstep``), so a common-mode step of more than about 50 mV at the input must be followed by a ``rst`` pulse with the input at rest.
 
 Known limitations
 -----------------
 
-Under a full-swing output the CMFB pairs leave their linear range at the peaks, and the output common mode falls by up to 44.2 mV at ss_cold and 49.6 mV in the kit's ``sf`` library at -40 C (``make skew``) (``cm_shift_mv`` of ``signoff sim signoff/gistel.toml thd``, extracted core), inside the 50 mV common-mode limit. Three attempts at a wider range each raised the static common-mode error beyond that limit, so the shift is a property of this CMFB.
+Under a full-swing output the CMFB pairs leave their linear range at the peaks, and the output common mode falls below its level at rest. Against ``vocm`` it is -38.0 mV at tt, inside the 50 mV common-mode limit, but -74.5 mV at ss_cold and -84.8 mV in the kit's ``sf`` library at -40 C and 1.62 V (``cm_error_mv`` of ``signoff sim signoff/gistel.toml thd`` and of ``make skew``, extracted core). THD stays below -81 dB at those corners. Three attempts at a wider range each raised the static common-mode error beyond 50 mV, so the shift is a property of this CMFB.
 
 With the outputs 0.4 V apart the OTA's open-loop gain falls to 63.0 dB at ss_hot (stretch row of the drawn core), because the PMOS cascode bias does not copy the body effect of their wells. THD carries the effect.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. A review of the whole specification (findings 12 to 15) and of the second release's plan (S1 to S5) followed, and the new bias of the pseudo-resistor's feed (``feedbias``) was given to a further reviewer who had only the specification and the changed plan of the block (R1 onwards). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER``, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated. The results of findings 1 to Q7 were run on the first release (before ``feedbias`` and the split feedback capacitors), and those from 12 onwards on this revision. ``make skew`` runs ``feed``, ``op`` (30 mismatch samples), ``ac`` and ``thd`` in both settings at the kit's ``sf`` and ``fs`` libraries, -40 and 125 C, 1.62 V, and writes ``doc/skew.csv``.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. A review of the whole specification (findings 12 to 15) and of the second release's plan (S1 to S5) followed, and the new bias of the pseudo-resistor's feed (``feedbias``) was given to a further reviewer who had only the specification and the changed plan of the block (F1 onwards). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER``, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated. A review of the 26 dB setting gave findings 16 to 19. The results of findings 1 to Q7 were run on the first release (before ``feedbias`` and the split feedback capacitors), those of 12 to F4 on the release that added the 26 dB setting, whose gain network had units of two sizes, and those of 16 to 19, and the runs marked as this revision, on the present design with one unit size. ``make skew`` runs ``feed``, ``op`` (30 mismatch samples), ``pseudores_swing``, ``ac`` and ``thd`` (both settings, and code 31 in the 26 dB setting) at the kit's ``sf`` and ``fs`` libraries, -40 and 125 C, 1.62 V, then ``top`` in both settings at 1.62 and 1.98 V, and writes ``doc/skew.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The held node carries 26 to 81 % of the output swing at 10 kHz at 125 C, because the feed is only 10 to 60 Mohm a device there. With the input held at its balance point, the harmonic currents at fs, 125 C, 1.62 V are 46 and 51 dB below the current of Cf.
      - major
      - None yet. Once the loop re-centres, after a few milliseconds, the harmonics fall to -72 dB. The ``thd`` window (200 to 600 us after the tone starts) comes before that re-centring at 125 C, so the amplifier's THD rows are judged in the unsettled case. The fs and sf crossings are not CI corners and were run only on the reviewer's decks.
-     - ``thd`` at ss_hot: -73.0 dB, at the crossing -67.5 dB. The block-level miss was measured only on the reviewer's decks, not on a project bench.
+     - ``thd`` at ss_hot: -73.0 dB, at the crossing -67.5 dB. The block-level harmonic currents of the failing case have no bench of the project and were not run again.
    * - P3
      - About 0.1 pA at the input moves the balance by 50 mV at 27 C and below.
      - minor
@@ -113,10 +113,10 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - None. The step is common mode to first order, and ``top`` measures start-up to within 50 mV.
      - ``top`` at ff_cold: start-up 10.8 us. Met.
    * - Q1
-     - The CMFB pairs (LVT 2/2) keep 12 to 42 % of their gm at 0.2 V of input, so at the peaks of a full-swing output the common-mode loop is out of action and the output common mode drifts down (mean 0.937 V at ss_cold in the reviewer's tone run).
+     - The CMFB pairs (LVT 2/2) keep 12 to 42 % of their gm at 0.2 V of input, so at the peaks of a full-swing output the common-mode loop is out of action and the output common mode drifts down (by 44 mV at ss_cold, ``cm_shift_mv`` of ``thd``).
      - major
      - None. Longer, narrower LVT pairs (1/4 and 0.5/4, on copies) widened the range but put the CMFB tails into triode, and the static common-mode error at ss_cold grew to 68 and 197 mV. Pairs degenerated between split tails (third attempt, on a copy) kept the tails but cut the gain ahead of the diodes, and the static error grew to 43 to 89 mV, 78.7 mV over 30 mismatch samples at the least degeneration. The trade is set by the diode-loaded CMFB, so the case is listed as out of reach in this topology. ``thd`` prints the common-mode shift under the tone.
-     - ``thd``: common-mode shift -20.3 mV at tt and -44.0 mV at ss_cold (-2.6 mV at ff_hot), inside the specification's 50 mV. Out of reach, listed.
+     - ``thd`` (this revision) prints the shift from rest (``cm_shift_mv``) and the error against ``vocm`` under the tone (``cm_error_mv``): shift -20.3 mV and error -38.0 mV at tt, inside the specification's 50 mV, but error -74.5 mV at ss_cold, -48.5 mV at ff_cold with 1.62 V, and -84.8 mV at ``sf`` -40 C 1.62 V (``make skew``, -68.6 mV there at code 31 in the 26 dB setting). No row judges the error under a tone. Out of reach, listed.
    * - Q2
      - With only the follower moved into its own well, the feed still rectified a full-swing output (feed node +35 to +61 mV, ``quiet`` +24 mV at ff, 125 C, 1.62 V and +48 mV at ss_cold after 4 ms).
      - major
@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - Process skew moves the feed off its bias. At ``sf``, -40 C, 1.62 V the feed conducts picoamperes, and GMIN on ``quiet`` puts the OTA inputs 127 mV below the outputs, with an offset sigma of 22.7 mV over 30 samples. At ``fs``, 125 C, 1.62 V the feed is near 22 Mohm and THD is -56.9 dB.
      - serious
      - The follower's current is set by a replica loop in the new leaf ``feedbias``: eight copies of a feed device must carry a reference current at a Vsg equal to a copy follower's Vgs, and each pseudo-resistor's follower and sink are twins of the copy. The feed pair is then about 2 Ut over an eighth of the reference in every library.
-     - ``make skew``: ``vicm_error_mv`` at most 0.96 mV at ``sf`` -40 C and 16.2 mV at ``sf`` 125 C, offset sigma 0.77 to 2.07 mV, feed pair 160 to 319 Mohm, THD at ``fs`` 125 C -64.6 dB (20 dB) and -58.5 dB (26 dB). ``feed`` (``signoff sim`` on a scratch configuration of tt, ss, ff, sf and fs at -40 and 125 C, 1.62 V): 142 to 340 Mohm. ``feed_loop`` (project row ``feed_loop_pm``): the replica loop's phase margin is 96.8 to 99.8 deg at the five corners. Standalone copies of that deck with ``.option gmin`` at 1e-12 and 1e-15 S (not committed): the OTA input moves by at most 0.69 mV. Met.
+     - ``make skew``: ``vicm_error_mv`` at most 0.96 mV at ``sf`` -40 C and 16.2 mV at ``sf`` 125 C, offset sigma 0.77 to 2.07 mV, feed pair 160 to 319 Mohm, THD at ``fs`` 125 C -64.6 dB (20 dB) and -58.5 dB (26 dB). ``feed`` (``signoff sim`` on a scratch configuration of tt, ss, ff, sf and fs at -40 and 125 C, 1.62 V): 142 to 340 Mohm. ``feed_loop`` (project row ``feed_loop_pm``): the replica loop's phase margin is 96.8 to 99.8 deg at the five corners. ``op`` at ``sf`` and ``fs``, -40 C, 1.62 V, with GMIN at its default 1e-12 S and at 1e-15 S (a scratch configuration whose ``[spice]`` options set ``gmin``, this revision): the OTA input common mode moves by at most 0.56 mV. Met.
    * - 13
      - ``top`` wrote the reset code 12, so a register whose serial port did nothing passed ``trim_write``.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The model's THD at 0.8 Vpp was 6 to 11 dB better than the transistors', because its only nonlinearity was a symmetric soft clip.
      - moderate
      - The model's incremental gain against output swing is fitted from the bench's swing sweep, and the project row ``model_thd`` holds the model's THD within 3 dB of the transistors' at tt and ss_hot.
-     - ``model``: THD gap 0.01 dB at tt and 1.79 dB at ss_hot (``model_thd``, 20 dB). In the 26 dB setting the model bench gave 1.62 and 1.94 dB on the revision before R1's fix. Met.
+     - ``model``: THD gap 0.01 dB at tt and 1.79 dB at ss_hot (``model_thd``, 20 dB). In the 26 dB setting the model bench gave 1.62 and 1.94 dB on the revision before F1's fix. Met.
    * - 15
      - Most of the supply current is bias overhead (the input pair carries 14 % at code 31).
      - minor
@@ -170,25 +170,45 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - S2
      - At 26 dB the pseudo-resistor's nonlinear current is 6 dB larger against the fixed 100 fF unit and the loop gain is halved, so THD at ``fs``, 125 C, 1.62 V would reach about -50.9 dB.
      - serious
-     - The replica-biased feed (finding 12) keeps the pseudo-resistor's share small. One run at that crossing on a copy with the feed's reference current halved (feed resistance doubled) moved THD at 26 dB by 0.7 dB only, so the remaining distortion there comes from the OTA's output stage, mostly third order (-56.1 dB of third harmonic against -80.9 dB of second, before R1's fix).
+     - The replica-biased feed (finding 12) keeps the pseudo-resistor's share small. One run at that crossing on a copy with the feed's reference current halved (feed resistance doubled) moved THD at 26 dB by 0.7 dB only, so the remaining distortion there comes from the OTA's output stage, mostly third order (-56.1 dB of third harmonic against -80.9 dB of second, before F1's fix).
      - ``make skew``: THD at ``fs`` 125 C -64.6 dB at 20 dB and -58.5 dB at 26 dB, at ``sf`` 125 C -63.0 and -57.2 dB. ``thd_26db``: -64.6 dB at ss_hot, the worst CI corner. Met.
-   * - R1
-     - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), and in the reviewer's 12 ms amplifier deck the OTA input common mode ends 62.8 mV above the output's. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
+   * - F1
+     - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), past the 20 mV of ``quiet_shift``, and the loop hands the shift on to the OTA input common mode. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
      - serious
      - That switch is now a regular ``pfet_01v8`` of 0.42/0.5, which still resets ``quiet`` within the 10 us pulse. ``make skew`` runs ``pseudores_swing`` at the skew crossings.
      - ``pseudores_swing``: 8.8 mV at ``fs`` 125 C and 10.7 mV at ``sf`` 125 C (``make skew``). ``overload`` at ss_cold: 4.8 us. Met.
-   * - R2
-     - Below about 85 C the stack from ``quiet`` to the OTA input is above 1e12 Ohm (500 Gohm at the default GMIN, 5e5 Gohm at 1e-15 S). A 100 mV common-mode step at the input leaves the OTA input common mode 88 mV off the output's, still -87.9 mV after 2 ms at tt, -40 C, and a power-up without ``rst`` leaves it 71 to 271 mV off after 1 ms at most corners.
+   * - F2
+     - Below about 85 C the stack from ``quiet`` to the OTA input is above 1e12 Ohm (500 Gohm at the default GMIN, 5e5 Gohm at 1e-15 S). A 100 mV common-mode step at the input leaves the OTA input common mode about 85 mV off the output's for milliseconds, and a power-up without ``rst`` is the same case.
      - serious
      - None in this release. The chip's power-on reset holds ``rst`` through the ramp, and the datasheet asks for a ``rst`` pulse after an input common-mode step of more than 50 mV. A stack biased to stay under 1e12 Ohm when cold is left for a later release, and the case is on the open list.
-     - Reviewer's ``cmstep`` and ``fbnorst`` decks (``build/review`` of this session, not committed). Open, listed.
-   * - R3
+     - ``cmstep`` (this revision, finding 19): 85.0 mV after 2 ms at tt, 84.6 mV at tt and -40 C, 49.8 mV at ss_hot. A power-up without ``rst`` has no bench of the project. Open, listed.
+   * - F3
      - The follower's sink leaves saturation at the negative output peak at ``sf``, -40 C, 1.62 V (``headroom --schematic``: -11 mV), where the feed's gate node dips to 0.118 V.
      - minor
      - Both sinks (``pseudores`` and the replica in ``feedbias``) are now 8/2 instead of 4/2. No effect on distortion had been seen (THD at ``sf`` -40 C, 26 dB, -81.8 dB).
      - ``make skew``: THD at ``sf`` -40 C -83.0 dB (20 dB) and -81.8 dB (26 dB). Met.
-   * - R4
+   * - F4
      - A standalone deck on the ``ss`` library stops with "Pclm is not positive" for the reference device of ``feedbias``, unless the deck takes the sign-off tool's ngspice settings.
      - minor
      - The reference device is 0.42/16, whose bin passes the model check in every library at -40, 27 and 125 C (a failure of the first cut, see the failures list).
      - ``thd`` at ss_hot: -70.5 dB (20 dB) and -64.6 dB (26 dB). Met.
+   * - 16
+     - ``top`` on the kit's ``fs`` library at -40 C and 1.98 V held word 0 after a write of 19 and of 51, so the amplifier stayed at 20 dB when 26 dB was written, and on ``sf`` at -40 C and 1.62 V it held 31 and 63. The register alone took the word, and so did the whole deck under ``.option method=gear`` or ``reltol=1e-4``.
+     - serious
+     - The cause is the simulator's step across a clock edge: at the default ``reltol`` of 1e-3 one trapezoidal step of 0.28 ns carried the master latch of a flip-flop past its trip point, where the kit's cell netlist, which has no junction areas, leaves a node between two off devices to share its charge with it (failures list). ``top`` and ``gain_change`` set ``reltol`` to 1e-4 and keep trapezoidal integration, because gear at the default tolerance lost the ``gain`` bit instead. The note on the gain bit into the switch gates was the same artefact, and the buffer in ``gain_switch`` stays for a reason of its own. ``make skew`` runs ``top`` in both settings at 1.62 and 1.98 V.
+     - ``top``: held word 19 and 51 at the five corners (``trim_write`` 0), and at the four skew crossings at 1.62 and 1.98 V in both settings (``make skew``). A copy of ``top`` without the option still holds 0 and 0 at ``fs`` -40 C 1.98 V and 31 and 63 at ``sf`` -40 C 1.62 V. ``gain_change`` with the first, unbuffered switch (a copy of the netlist) misses the bit at tt without the option and takes it at the five corners with it. Met.
+   * - 17
+     - Cin was ten 10 um squares and each Cf two 7 um squares. Their ratio rested on the capacitor model's area and edge terms, an edge shift moves two unit sizes apart, and a drawn array of two unit sizes cannot be common-centroid unit for unit.
+     - moderate
+     - Every capacitor of the gain network is one 7 um unit, twenty a side for Cin and two for Cf, so the gain is 20/2 or 20/1. The kit's model in the sign-off runs had put the old ratio at 10.07 (failures list). The calibration capacitor of the trim search is planned as one more unit of the same size, its step set by its ladder.
+     - ``ac`` at tt: 19.965 dB and 25.951 dB (20.031 and 26.016 dB before). ``gistel/rtbw.json`` refitted (0.34926 at 20 dB, 0.34924 at 26 dB). In ``signoff run signoff/gistel.toml`` the gain is 19.962 to 19.984 dB and 25.945 to 25.987 dB at the five corners, and the trimmed codes stay 12, 13 and 12 (tt, ss, ff) at 20 dB and 10 at 26 dB. The planted fault on the input array is now a unit whose bottom plate is typed on ``inn``, because one unit left out moves the gain by 0.22 dB only, inside the specification's 0.3 dB. Met.
+   * - 18
+     - The table used R1 to R4 for the second reading of the plan and again for the review of ``feedbias``, the open list cited "review finding R2", and that row pointed at decks in a build folder that were not committed.
+     - minor
+     - The ``feedbias`` findings are F1 to F4, and the open list cites F2. The input common-mode step is the committed bench ``cmstep``, and rows no longer point at decks that were not kept.
+     - ``cmstep`` at the five corners (finding 19).
+   * - 19
+     - With ``rst`` low, a 100 mV step of both inputs leaves the OTA input common mode about 85 mV off the output's after 2 ms at tt, at 27 C and at -40 C. It decays only at 125 C.
+     - serious
+     - None in this release. The case stays on the open list as ``stack_cold_common_mode``. A stack whose resistance is set by a reference, like the feed, would hold the corner over temperature and is planned for the next release.
+     - ``cmstep``, OTA input against output common mode 0.1, 1 and 2 ms after the step: tt 85.1, 85.1 and 85.0 mV, tt at -40 C 84.8, 84.7 and 84.6 mV, ss_cold 86.0, 86.0 and 85.9 mV, ff_cold 83.4, 83.3 and 83.2 mV, ss_hot 69.3, 58.9 and 49.8 mV, ff_hot 75.8, 62.1 and 51.0 mV. Open, listed.

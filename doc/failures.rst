@@ -164,10 +164,24 @@ The first ``feedbias`` took its reference from an ``nfet_01v8`` of 0.42/20. In t
 Gain bit into the switch gates
 ------------------------------
 
-The first ``gain_switch`` drove the gates of its transmission gates from the ``gain`` pin and from one inverter. In ``gain_change`` under the sign-off tool, the gate-level register's ``gain`` flip-flop never took a 1 on its load edge, although its D input was high. The same deck took the 1 with ngspice's default compatibility mode, and took it in the sign-off mode when the switch was fed through a voltage-controlled source. The cause inside the cell netlist was not isolated. The leaf now buffers the pin with two inverters and drives every switch gate from them, so the pin sees one small inverter like the trim pins, and ``gain_change`` reads the bit back at every corner.
+The first ``gain_switch`` drove the gates of its transmission gates from the ``gain`` pin and from one inverter. In ``gain_change`` under the sign-off tool, the gate-level register's ``gain`` flip-flop never took a 1 on its load edge, although its D input was high. The same deck took the 1 with ngspice's default compatibility mode, and took it in the sign-off mode when the switch was fed through a voltage-controlled source, so the switch gates were taken for a load that the flip-flop could not drive, and a two-inverter buffer was added.
+
+The cause was the simulator's time step, as in the entry below, and not the load. A copy of the present design with the first switch (gates on the pin and one inverter, no buffer) misses the bit at tt in ``gain_change`` at the default tolerance and takes it at every corner with ``reltol`` at 1e-4 (``signoff sim`` on a scratch configuration with that copy's netlist). The buffer stays for a reason of its own: the pin loads the register with one small inverter, as every trim pin does, and both phases of the switch gates are made beside the switches.
+
+Register word lost at the cold skew crossings
+---------------------------------------------
+
+``top`` on the kit's ``fs`` library at -40 C and 1.98 V held word 0 after a write of 19 and of 51, and on ``sf`` at -40 C and 1.62 V it held 31 and 63. The register alone, in the same deck without the amplifier, took the word. Saving the nodes of the ``trim4`` flip-flop showed the mechanism. At the load edge the master latch must keep its state while the feedback device that the clock turns on joins the master node to a node between two off PMOS devices. The kit's cell netlist gives those devices no junction areas, so the floating node sits above ``vdd`` (2.03 V) on little more than gate capacitance, and charge sharing moves the master node. ngspice at the default ``reltol`` of 1e-3 took one step of 0.28 ns across the whole clock edge, and the solution at its end put the master node at 1.36 V, past the latch's trip point, so the latch regenerated to the wrong state. With ``reltol`` at 1e-4 the steps at the edge are 20 to 70 ps, the master node moves by 50 mV and recovers, and the register holds 19. A maximum step of 10 ns did not help, because the step at the edge was already short of it. ``.option method=gear`` at the default tolerance lost a different bit (the ``gain`` flip-flop on the first data edge, word 51 for 19).
+
+Every deck that runs the gate-level register (``top`` and ``gain_change``) now sets ``reltol`` to 1e-4 with trapezoidal integration, and the reason stands beside the option. ``top`` then holds 19 and 51 at the five corners and at the four skew crossings at 1.62 and 1.98 V (``make skew``), and ``gain_change`` reads its bit back at the five corners. Where the register held its word either way (tt and ss_hot, both settings), the option moved ``top``'s gain by less than 0.001 dB and its start-up by less than 0.01 us. The runs that located the cause were made on the revision before the gain network became one unit size. On this revision a copy of ``top`` without the option still holds 0 and 0 at ``fs``, -40 C, 1.98 V and 31 and 63 at ``sf``, -40 C, 1.62 V.
 
 Reset switch of quiet at the hot skew
 -------------------------------------
 
 The reviewer of ``feedbias`` ran ``pseudores_swing`` at ``fs``, 125 C, 1.62 V and found ``quiet`` pumped up by 53.8 mV, past the 20 mV of the ``quiet_shift`` row, which CI holds only at ff_hot with 1.98 V. The LVT switch from ``quiet`` to the output has its gate only 0.42 V above its source at a positive output peak, and at that corner it leaks on each peak. It is now a regular ``pfet_01v8`` of 0.42/0.5. ``make skew`` gives 8.8 mV there, and ``overload`` at ss_cold, where the switch is weakest, recovers in 4.8 us.
+
+Feedback units of another size
+------------------------------
+
+The 26 dB setting split each 200 fF feedback capacitor into two 7 um squares and kept the input capacitors as ten 10 um squares, on the strength of an AC comparison that put one 10 um unit within 0.02 % of two 7 um units. The kit's capacitor model in the sign-off runs has no perimeter term. It takes 2 fF/um2 over the drawn size grown by 0.15 um, so a 10 um unit is 206.0 fF and two 7 um units are 204.5 fF, 0.73 % apart. The ratio Cin/Cf was 10.07, and ``ac`` gave 20.031 dB at tt where the same network of equal units gives 19.965 dB. An edge shift in silicon would move the ratio of the two sizes in the same way. Every capacitor of the gain network is now one 7 um unit, twenty a side for Cin and two for Cf, so the ratio is a count (``signoff sim signoff/gistel.toml ac --corner tt`` before and after).
 

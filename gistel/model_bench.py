@@ -32,6 +32,8 @@ SWING_POINTS = [round(0.025 * step, 3) for step in range(-64, 65)]
 CAPACITANCE_DEGREE = 8
 SHIFT_DEGREE = 6
 SLOPE_RANGE = (0.005, 0.3)
+# least share of the gain loss that an edge term must carry at the end of the fitted range
+EDGE_FLOOR = 1e-9
 
 
 # pure fits
@@ -187,8 +189,12 @@ def edge_fit(output, loss, inside):
     slope = minimize_scalar(lambda value: solve(value)[1], bounds=bracket, method="bounded",
                             options={"xatol": 1e-6}).x
     weights, _ = solve(slope)
-    if not (weights[4] > 0 and weights[5] > 0):
-        side = "positive" if not weights[4] > 0 else "negative"
+
+    # an edge term that adds nothing at the end of the fitted range is rounding noise, whatever its sign
+    reach = math.expm1(inside / slope)
+    rising = [weights[4] * reach > EDGE_FLOOR, weights[5] * reach > EDGE_FLOOR]
+    if not all(rising):
+        side = "positive" if not rising[0] else "negative"
         raise ValueError(f"the swing sweep shows no rising output conductance on the {side} side")
 
     parameters = {f"loss{order}": float(weights[order - 1]) for order in range(1, 5)}

@@ -19,14 +19,15 @@ CORNERS = [
 VDD = 1.62
 SAMPLES = 30
 
-# bench, options, figures to keep
+# bench, options, figures to keep; the register word is also written at the high supply end
 RUNS = [
     ("feed", [], ["r_feed_mohm", "gate_v", "input_drop_mv"]),
     ("op", ["--samples", str(SAMPLES)], ["vicm_error_mv", "offset_mv", "vocm_error_mv"]),
     ("ac", [], ["gain_db", "bw_mhz"]),
     ("pseudores_swing", [], ["quiet_shift_mv"]),
-    ("thd", [], ["thd_db", "cm_shift_mv"]),
-    ("thd", ["--at", "gain=1"], ["thd_db", "cm_shift_mv"]),
+    ("thd", ["--at", "gain=0,1"], ["thd_db", "cm_shift_mv", "cm_error_mv"]),
+    ("thd", ["--at", "gain=1", "--at", "code=31"], ["thd_db", "cm_shift_mv", "cm_error_mv"]),
+    ("top", ["--at", "gain=0,1", "--at", "vdd=1.62,1.98"], ["code_held", "code_error", "gain_db"]),
 ]
 
 # signoff sim prints one line a run, "name=value" or "name=low..high(sigma s)" over samples
@@ -68,16 +69,49 @@ def scratch(config):
 
 
 def figures(output, bench, corner):
-    lines = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}")]
-    if len(lines) != 1:
-        raise RuntimeError(f"expected one result line for {bench} at {corner}, found {len(lines)}")
+    """Figures of each result line of a bench at a corner, by the parameters that the line names."""
     found = {}
-    for name, low, high, sigma in FIGURE.findall(lines[0].split(":", 1)[1]):
-        if high:
-            found[name] = {"low": float(low), "high": float(high), "sigma": float(sigma)}
-        else:
-            found[name] = {"low": float(low), "high": float(low), "sigma": 0.0}
+    for line in output.splitlines():
+        label, _, values = line.partition(":")
+        words = label.split()
+        if len(words) < 2 or words[:2] != [bench, corner] or not values:
+            continue
+        at = {}
+        for word in words[2:]:
+            if word == "mismatch":
+                continue
+            name, equals, value = word.partition("=")
+            if not equals:
+                raise RuntimeError(f"unparsed result label {label!r}")
+            at[name] = float(value)
+        key = tuple(sorted(at.items()))
+        if key in found:
+            raise RuntimeError(f"two result lines for {label!r}")
+        found[key] = {}
+        for name, low, high, sigma in FIGURE.findall(values):
+            if high:
+                found[key][name] = {"low": float(low), "high": float(high), "sigma": float(sigma)}
+            else:
+                found[key][name] = {"low": float(low), "high": float(low), "sigma": 0.0}
+    if not found:
+        raise RuntimeError(f"no result line for {bench} at {corner}")
     return found
+
+
+def expected(options):
+    """Number of result lines that the --at sweeps of a run give."""
+    count = 1
+    for flag, value in zip(options, options[1:]):
+        if flag == "--at":
+            count *= len(value.split("=", 1)[1].split(","))
+    return count
+
+
+def setting(at):
+    words = ["26dB" if at.get("gain", 0) == 1 else "20dB"]
+    if "code" in at:
+        words.append(f"code {int(at['code'])}")
+    return " ".join(words)
 
 
 def run(bench, corner, options, log):
@@ -86,7 +120,10 @@ def run(bench, corner, options, log):
     log.write(f"$ {' '.join(command)}\n{done.stdout}\n")
     if done.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} failed with exit code {done.returncode}")
-    return figures(done.stdout, bench, corner)
+    found = figures(done.stdout, bench, corner)
+    if len(found) != expected(options):
+        raise RuntimeError(f"{' '.join(command)} printed {len(found)} result lines, not {expected(options)}")
+    return found
 
 
 def summary(name, value):
@@ -101,7 +138,7 @@ def summary(name, value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="op, ac and thd at the kit's skew libraries")
+    parser = argparse.ArgumentParser(description="the amplifier and its register word at the kit's skew libraries")
     parser.add_argument("--csv", type=Path, required=True)
     parser.add_argument("--corners", nargs="*", default=[corner[0] for corner in CORNERS])
     arguments = parser.parse_args(argv)
@@ -114,13 +151,14 @@ def main(argv=None):
     with open(SCRATCH.parent / "skew.log", "w") as log:
         for corner in arguments.corners:
             for bench, options, names in RUNS:
-                printed = run(bench, corner, options, log)
-                setting = "26dB" if "gain=1" in options else "20dB"
-                for name in names:
-                    for key, value in summary(name, printed.get(name)).items():
-                        rows.append({"corner": corner, "vdd": VDD, "bench": bench, "setting": setting,
-                                     "figure": key, "value": f"{value:.4g}"})
-                        print(f"{corner} {bench} {setting} {key} = {value:.4g}", flush=True)
+                for at, printed in sorted(run(bench, corner, options, log).items()):
+                    at = dict(at)
+                    vdd = at.get("vdd", VDD)
+                    for name in names:
+                        for key, value in summary(name, printed.get(name)).items():
+                            rows.append({"corner": corner, "vdd": vdd, "bench": bench, "setting": setting(at),
+                                         "figure": key, "value": f"{value:.4g}"})
+                            print(f"{corner} {vdd} {bench} {setting(at)} {key} = {value:.4g}", flush=True)
 
     with open(arguments.csv, "w", newline="") as handle:
         handle.write("# generated by make skew (python3 -m gistel.skew)\n")

@@ -2,34 +2,54 @@
 * the bench that includes this file defines the card ota_model and loads gistel_ota.osdi
 .subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd vss
 
-* input capacitors, ten 200 fF units a side, top plates on the ota inputs
-xcinp0 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp1 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp2 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp3 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp4 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp5 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp6 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp7 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp8 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinp9 xp inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn0 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn1 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn2 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn3 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn4 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn5 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn6 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn7 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn8 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* gain network, every capacitor one 7 um cap_mim_m3_1 unit of about 117 fF
+* input capacitors, twenty units a side, top plates on the ota inputs
+xcinp0 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp1 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp2 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp3 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp4 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp5 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp6 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp7 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp8 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp9 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp10 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp11 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp12 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp13 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp14 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp15 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp16 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp17 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp18 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp19 xp inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn0 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn1 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn2 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn3 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn4 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn5 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn6 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn7 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn8 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn10 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn11 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn12 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn13 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn14 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn15 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn16 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn17 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn18 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn19 xn inn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* feedback capacitors, two half units a side, bottom plates on the outputs
-* 7 um squares: in the kit's model the pair is within 0.02 % of one 10 um unit, area and perimeter terms taken together
-xcfp0 xp outn sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
-xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
-xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
-xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+* feedback capacitors, two units a side, bottom plates on the outputs
+xcfp0 xp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * second units in for 20 dB, parked on vocm for 26 dB
 xswp vdd vss platep outn vocm gain gain_switch
@@ -46,8 +66,8 @@ xbias vdd vss im vocm vtail vcasn vcasp biasgen
 xtrim vdd vss iref im trim4 trim3 trim2 trim1 trim0 trim_mirror
 
 * estimated wire loads, as in gistel.spice less the cmfb line
-cwinp inp vss 30f
-cwinn inn vss 30f
+cwinp inp vss 35f
+cwinn inn vss 35f
 cwoutp outp vss 15f
 cwoutn outn vss 15f
 cwxp xp vss 5f

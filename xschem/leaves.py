@@ -229,8 +229,8 @@ gain_switch = Cell(
             why="parks the plate at vocm when the unit is out, no signal through it"),
         Mos("mpc", PL, d="plate", g="gain_b", s="vocm", b="vdd", w=1, l=0.35, nf=1, why="parking gate"),
         Mos("minvp", PL, d="gain_b", g="gain", s="vdd", b="vdd", w=0.84, l=0.35, nf=1,
-            why="control buffer, so that the pin sees one inverter; with the switch gates on the pin, the "
-            "register's gate-level flip-flop did not take a 1 in the sign-off runs"),
+            why="control buffer, so that the pin loads the register with one small inverter like a trim pin "
+            "and both gate phases are made beside the switches"),
         Mos("minvn", N, d="gain_b", g="gain", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="control buffer"),
         Mos("mbufp", PL, d="gain_d", g="gain_b", s="vdd", b="vdd", w=0.84, l=0.35, nf=1, why="second stage"),
         Mos("mbufn", N, d="gain_d", g="gain_b", s="vss", b="vss", w=0.42, l=0.15, nf=1, why="second stage"),

@@ -3,7 +3,7 @@
 gistel is a capacitively coupled, fully differential front-end amplifier for sensor interfaces on SKY130. It gives 20 dB of closed-loop gain with a -3 dB bandwidth that is trimmed to 1 MHz in production by a 5-bit code, or 26 dB trimmed to 0.5 MHz, from 1.62 to 1.98 V and -40 to 125 C. It is built around a telescopic cascode OTA whose bias currents all scale with the trim code.
 
 ```
-            Cin 2 pF (10 x 200 fF MIM)            Cf 2 x 100 fF, pseudores
+            Cin 20 units (2.04 pF)                Cf 2 units (204 fF), pseudores
   inp ----||-------------+---------------+----||----+-------- outn
                           |  xp           |          |
                           +--[  ota  ]----+----------+
@@ -14,7 +14,7 @@ gistel is a capacitively coupled, fully differential front-end amplifier for sen
                  (outp, outn, vocm)  biasgen <--- im --- trim_mirror <--- iref, trim[4:0]
 ```
 
-Each input drives its half of the OTA through ten 200 fF `cap_mim_m3_1` units, and two units of about 100 fF close the loop from the opposite output, so outp - outn = 10 (inp - inn) in band. In the 26 dB setting one of the two units is switched off the output at its output-side plate and parked on `vocm`, and the gain doubles. The two units are 7 um squares, sized so that together they are within 0.02 % of one 10 um unit in the kit's model (234.11 against 234.06 fF in an AC run of both on the kit's typical capacitor model). A MOS pseudo-resistor across each Cf sets the OTA input common mode to the output common mode, which the CMFB holds at `vocm`. The trim mirror scales the master current from 0.6 to 1.63 times nominal, and `biasgen` copies it into every branch, so gm and the bandwidth follow the code.
+Every capacitor of the gain network is one 7 um `cap_mim_m3_1` unit, 102 fF in the kit's model (2 fF/um2 over the drawn size grown by 0.15 um). Each input drives its half of the OTA through twenty units, and two units close the loop from the opposite output, so outp - outn = 20/2 (inp - inn) in band. In the 26 dB setting one of the two is switched off the output at its output-side plate and parked on `vocm`, and the gain is 20/1. The gain is a count of equal units, so a change of the unit's capacitance or an edge shift moves every capacitor alike. A MOS pseudo-resistor across each Cf sets the OTA input common mode to the output common mode, which the CMFB holds at `vocm`. The trim mirror scales the master current from 0.6 to 1.63 times nominal, and `biasgen` copies it into every branch, so gm and the bandwidth follow the code.
 
 ## Blocks
 
@@ -66,31 +66,31 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 
 | figure | bench | limit | source | tt | worst corner |
 | --- | --- | --- | --- | --- | --- |
-| gain from power-up, 10 kHz, register written through its serial port | top | 20.0 +/- 0.3 dB | extracted core | 20.03 dB | 20.12 dB (ff_hot) |
-| the same in the 26 dB setting (project row) | top | 26.0 +/- 0.3 dB | extracted core | 26.02 dB | 26.11 dB (ff_hot) |
+| gain from power-up, 10 kHz, register written through its serial port | top | 20.0 +/- 0.3 dB | extracted core | 19.97 dB | 19.97 dB (ff_cold) |
+| the same in the 26 dB setting (project row) | top | 26.0 +/- 0.3 dB | extracted core | 25.96 dB | 25.95 dB (ss_hot) |
 | start-up | top | at most 1000 us | extracted core | 13.3 us | 23.6 us (ss_cold) |
 | written word against held word (project row) | top | 0 | extracted core, gate-level register | 0 | 0 |
-| gain at 10 kHz | ac | 20.0 +/- 0.3 dB | extracted core | 20.03 dB | 20.12 dB (ff_hot), 20.12 dB at the crossing |
-| gain at 10 kHz, 26 dB (project row) | ac | 26.0 +/- 0.3 dB | extracted core | 26.02 dB | 26.12 dB (ff_hot) |
-| output common-mode error, 30 mismatch samples | op | at most 50 mV | extracted core | 26.7 mV | |
-| output offset, sigma of 30 samples (project row) | op | at most 7 mV | extracted core | 0.84 mV | 2.72 mV (ss_hot) |
+| gain at 10 kHz | ac | 20.0 +/- 0.3 dB | extracted core | 19.97 dB | 19.96 dB (ff_cold), 19.98 dB at the crossing |
+| gain at 10 kHz, 26 dB (project row) | ac | 26.0 +/- 0.3 dB | extracted core | 25.95 dB | 25.95 dB (ff_cold) |
+| output common-mode error, 30 mismatch samples | op | at most 50 mV | extracted core | 26.4 mV | |
+| output offset, sigma of 30 samples (project row) | op | at most 7 mV | extracted core | 0.97 mV | 3.00 mV (ss_hot) |
 | OTA input against output common mode (project row) | op | at most 50 mV | extracted core | 0.43 mV | 16.6 mV (ss_hot) |
 | supply current at code 31 | op | at most 120 uA | extracted core | 70.6 uA | |
-| output offset, 3 sigma of 30 samples | op | reported | extracted core | 2.7 mV | |
-| trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | extracted core | 0.986 MHz (code 12) | 1.014 MHz (ss, code 13) |
-| the same in the 26 dB setting, aimed at 0.50 MHz (project row) | trim | 0.46 to 0.54 MHz | extracted core | 0.504 MHz (code 10) | 0.508 MHz (ss, code 10) |
-| bandwidth with the code held | trim | 0.6 to 1.6 MHz | extracted core | 0.986 MHz | 0.810 MHz (ss_hot), 1.187 MHz (ff_cold) |
-| the same in the 26 dB setting (project row) | trim | 0.30 to 0.80 MHz | extracted core | 0.504 MHz | 0.405 MHz (ss_hot), 0.587 MHz (ff_cold) |
-| differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | extracted core | 89.4 deg | 89.4 deg (ss_hot), 90.1 deg at 26 dB |
+| output offset, 3 sigma of 30 samples | op | reported | extracted core | 3.1 mV | |
+| trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | extracted core | 0.992 MHz (code 12) | 1.013 MHz (ss, code 13) |
+| the same in the 26 dB setting, aimed at 0.50 MHz (project row) | trim | 0.46 to 0.54 MHz | extracted core | 0.507 MHz (code 10) | 0.508 MHz (ss, code 10) |
+| bandwidth with the code held | trim | 0.6 to 1.6 MHz | extracted core | 0.992 MHz | 0.810 MHz (ss_hot), 1.170 MHz (ss_cold) |
+| the same in the 26 dB setting (project row) | trim | 0.30 to 0.80 MHz | extracted core | 0.507 MHz | 0.405 MHz (ss_hot), 0.593 MHz (ff_cold) |
+| differential phase margin, codes 0, 12, 31 | stb | at least 60 deg | extracted core | 89.4 deg | 89.4 deg (ff_cold), 90.1 deg at 26 dB |
 | common-mode phase margin, codes 0, 12, 31 | stb | at least 55 deg | extracted core | 72.2 deg | 67.7 deg (ff_hot), 66.1 deg at 26 dB |
 | phase margin of the feed's replica loop (project row) | feed_loop | at least 60 deg | schematic | 99.8 deg | 96.8 deg (ff_cold) |
 | THD at 0.8 Vpp, 20 kHz | thd | at most -55 dB | extracted core | -88.5 dB | -70.5 dB (ss_hot), -67.3 dB at the crossing |
 | THD at 0.8 Vpp, 20 kHz, 26 dB (project row) | thd | at most -55 dB | extracted core | -82.1 dB | -64.6 dB (ss_hot) |
-| input noise, 1 kHz to 1 MHz | noise | at most 80 uV | extracted core | 35.3 uV | 43.2 uV (ff_hot) |
-| input noise, 26 dB (project row) | noise | at most 80 uV | extracted core | 31.5 uV | 37.6 uV (ff_hot) |
-| from a gain change through the serial port and a 10 us `rst` pulse to settled outputs (project row) | gain_change | at most 1000 us | extracted core | 0.0001 us | 0.0002 us (ss_cold) |
+| input noise, 1 kHz to 1 MHz | noise | at most 80 uV | extracted core | 35.4 uV | 43.4 uV (ff_hot) |
+| input noise, 26 dB (project row) | noise | at most 80 uV | extracted core | 31.6 uV | 37.8 uV (ff_hot) |
+| from a gain change through the serial port and a 10 us `rst` pulse to settled outputs (project row) | gain_change | at most 1000 us | extracted core | 0 us | 0.0001 us (ff_cold) |
 | model against transistors, trimmed bandwidth | model | at most 10 % | model, extracted core | 0.002 % | 0.027 % (ss_cold) |
-| model against transistors, THD at 0.8 Vpp, 20 kHz (project row) | model | at most 3 dB | model, extracted core | 0.01 dB | 1.79 dB (ss_hot) |
+| model against transistors, THD at 0.8 Vpp, 20 kHz (project row) | model | at most 3 dB | model, extracted core | 0.00 dB | 1.79 dB (ss_hot) |
 | recovery after an input overload, from a 10 us `rst` pulse (project row) | overload | at most 1000 us | extracted core | 0.45 us | 4.84 us (ss_cold) |
 | pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | schematic | 495 Gohm | 4.12 Gohm (ss_hot) |
 | quiet node shift under a full-swing tone (project row) | pseudores_swing | at most 20 mV | schematic | 4.6 mV | 12.2 mV (ss_hot) |
@@ -105,26 +105,33 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 | OTA area | layout | | | 3051 um2 | |
 | biasgen area | layout | | | 1539 um2 | |
 
-The gain change moves the outputs by at most a few millivolts (`disturbance_mv` of `gain_change`: 2.9 mV at tt, one run of `signoff sim signoff/gistel.toml gain_change --corner tt --at gain=1`), so both common modes and the differential output are within 50 mV from the load edge onward, and the row reads the bench's time step.
+The gain change moves the outputs by at most a few millivolts (`disturbance_mv` of `gain_change` in the sign-off run: 3.4 mV at tt, 6.6 mV at most, at ff_hot), so both common modes and the differential output are within 50 mV from the load edge onward, and the row reads the bench's time step.
 
-Every row of the specification and every project row is met at every corner with the core extracted. Five planted faults are each caught in those runs: an input capacitor unit left out of the top level (`function_typ`), the trim mirror's MSB leg wired to `trim3` (`bw_trimmed`), the gain switch's gates driven with the opposite phase, so that the reset setting amplifies by 26 dB (`gain`), a cascode unit drawn on the wrong side of the OTA (LVS of the core) and a load edge of `trim_reg` that also shifts (`logic_bench`). The passives crossed against the transistors (slow transistors with low res and cap, fast with high, at 125 C and -40 C) were run once on the first release, outside CI, and not again on this revision.
+Every row of the specification and every project row is met at every corner with the core extracted. Five planted faults are each caught in those runs: an input capacitor unit whose bottom plate is typed on the other input (`function_typ`; one unit left out moves the gain by only 0.22 dB, inside the specification's 0.3 dB), the trim mirror's MSB leg wired to `trim3` (`bw_trimmed`), the gain switch's gates driven with the opposite phase, so that the reset setting amplifies by 26 dB (`gain`), a cascode unit drawn on the wrong side of the OTA (LVS of the core) and a load edge of `trim_reg` that also shifts (`logic_bench`). The passives crossed against the transistors (slow transistors with low res and cap, fast with high, at 125 C and -40 C) were run once on the first release, outside CI, and not again on this revision.
 
-The open list, `signoff/pending`, holds two findings of the design reviews that no row judges. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls by up to 49.6 mV (`sf` at -40 C in `make skew`, 44.2 mV at ss_cold, printed by `thd` as `cm_shift_mv`), inside the specification's 50 mV; three attempts showed it out of reach in this CMFB topology. Below about 85 C the stack from `quiet` to the OTA input is above 1e12 Ohm, so a common-mode step at the input leaves the OTA input common mode off for seconds (review finding R2), and the datasheet asks for a `rst` pulse after such a step. `doc/design_review.rst` lists every finding with the run that covers it, and `doc/failures.rst` every design failure with its cause and fix.
+The open list, `signoff/pending`, holds two findings of the design reviews that no row judges, and the trim search, which is not built yet. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls below its level at rest. Against `vocm` it is -38.0 mV at tt, inside the specification's 50 mV, but -74.5 mV at ss_cold and -84.8 mV at `sf`, -40 C, 1.62 V (`cm_error_mv` of `thd` and of `make skew`). Three attempts showed the case out of reach in this CMFB topology. Below about 85 C the stack from `quiet` to the OTA input is above 1e12 Ohm, so after a 100 mV common-mode step at the input the OTA input common mode is still 85.0 mV off the output's 2 ms later at tt (`cmstep`, review findings F2 and 19), and the datasheet asks for a `rst` pulse after such a step. THD at code 31 in the 26 dB setting is -54.4 dB at `sf`, 125 C and -53.5 dB at `fs`, 125 C, 1.62 V (`make skew`), and -54.8 dB at ff, 125 C, 1.62 V (`signoff sim signoff/gistel.toml thd --corner ff_hot --at gain=1 --at code=31 --at vdd=1.62`); no row holds THD at that code yet. `doc/design_review.rst` lists every finding with the run that covers it, and `doc/failures.rst` every design failure with its cause and fix.
 
-The kit's skew libraries are run outside CI by `make skew` (`doc/skew.csv`, this revision), at 1.62 V, 30 mismatch samples for `op`:
+The kit's skew libraries are run outside CI by `make skew` (`doc/skew.csv`, this revision), at 1.62 V with the register word also at 1.98 V, 30 mismatch samples for `op`:
 
 | figure | sf, -40 C | sf, 125 C | fs, -40 C | fs, 125 C | limit |
 | --- | --- | --- | --- | --- | --- |
 | feed pair resistance (`feed`) | 319 Mohm | 245 Mohm | 206 Mohm | 160 Mohm | about 70 Mohm to 5 Gohm |
-| OTA input against output common mode, worst sample (`op`) | 0.96 mV | 16.2 mV | 0.60 mV | 10.0 mV | 50 mV (`vicm`) |
-| output offset, sigma (`op`) | 0.89 mV | 2.07 mV | 0.77 mV | 1.37 mV | 7 mV (`offset_sigma`) |
-| output common-mode error, worst sample (`op`) | 45.8 mV | 33.5 mV | 20.2 mV | 14.6 mV | 50 mV (`vocm_typ`, held at tt) |
-| gain at 10 kHz, 20 dB (`ac`) | 20.03 dB | 20.04 dB | 20.03 dB | 20.08 dB | 19.7 to 20.3 dB |
+| OTA input against output common mode, worst sample (`op`) | 0.95 mV | 16.0 mV | 0.54 mV | 9.2 mV | 50 mV (`vicm`) |
+| output offset, sigma (`op`) | 1.04 mV | 2.37 mV | 0.88 mV | 1.63 mV | 7 mV (`offset_sigma`) |
+| output common-mode error at rest, worst sample (`op`) | 45.7 mV | 33.0 mV | 20.1 mV | 17.4 mV | 50 mV (`vocm_typ`, held at tt) |
+| gain at 10 kHz, 20 dB (`ac`) | 19.96 dB | 19.97 dB | 19.96 dB | 20.01 dB | 19.7 to 20.3 dB |
 | quiet node shift under a full-swing tone (`pseudores_swing`) | 11.6 mV | 10.7 mV | 5.7 mV | 8.8 mV | 20 mV (`quiet_shift`) |
 | THD at 0.8 Vpp, 20 kHz, 20 dB (`thd`) | -83.0 dB | -63.0 dB | -85.9 dB | -64.6 dB | -55 dB, -61 dB aimed at `fs` 125 C |
 | THD at 0.8 Vpp, 20 kHz, 26 dB (`thd`) | -81.8 dB | -57.2 dB | -83.8 dB | -58.5 dB | -55 dB |
+| THD at 0.8 Vpp, 20 kHz, 26 dB, code 31 (`thd`) | -83.7 dB | -54.4 dB | -88.3 dB | -53.5 dB | -55 dB, no row at this code |
+| output common mode against `vocm` under the tone, 20 dB (`thd`) | -84.7 mV | -39.6 mV | -36.8 mV | 8.1 mV | 50 mV at rest, no row under a tone |
+| the same at 26 dB, code 31 (`thd`) | -68.6 mV | -34.9 mV | -26.3 mV | 0.21 mV | 50 mV at rest, no row under a tone |
+| word held after a write of 19, 1.62 V (`top`) | 19 | 19 | 19 | 19 | the written word (`trim_write`) |
+| word held after a write of 19, 1.98 V (`top`) | 19 | 19 | 19 | 19 | the written word (`trim_write`) |
+| word held after a write of 51, 1.62 V (`top`) | 51 | 51 | 51 | 51 | the written word (`trim_write`) |
+| word held after a write of 51, 1.98 V (`top`) | 51 | 51 | 51 | 51 | the written word (`trim_write`) |
 
-Benches that no row holds: `headroom` prints the least vds - vdsat of each stack's devices over a full-swing tone and needs `signoff sim signoff/gistel.toml headroom --schematic` (least 56.7 mV, the OTA loads at ss_cold; every device at least 50 mV at the five corners and the crossing). `startup` powers the circuit up from a 500 us supply ramp (322 us at ss_cold). The `pseudores` and `pseudores_swing` benches, which hold project rows, measure one pseudo-resistor alone.
+Benches that no row holds: `headroom` prints the least vds - vdsat of each stack's devices over a full-swing tone and needs `signoff sim signoff/gistel.toml headroom --schematic` (least 56.7 mV, the OTA loads at ss_cold; every device at least 50 mV at the five corners and the crossing). `startup` powers the circuit up from a 500 us supply ramp (322 us at ss_cold). `cmstep` steps both inputs by 100 mV with `rst` low and prints the OTA input common mode against the output's 0.1, 1 and 2 ms later (85.0 mV after 2 ms at tt, 49.8 mV at ss_hot). The `pseudores` and `pseudores_swing` benches, which hold project rows, measure one pseudo-resistor alone.
 
 ## Use
 
@@ -144,7 +151,7 @@ Longer runs are make targets whose results are committed:
 | --- | --- | --- |
 | `make flow` | `trim_reg` through the stock OpenROAD flow on `sky130hd`, then OpenSTA at the slow and fast corners | printed violations and slacks |
 | `make model-sweeps` | THD of the Verilog-A model against amplitude and frequency at tt and ss_hot in both settings (13 min) | `doc/model_sweeps.csv`, `doc/thd_amplitude.png` |
-| `make skew` | `feed`, `op` (30 mismatch samples), `pseudores_swing`, `ac` and `thd` (both settings) at the kit's `sf` and `fs` libraries, -40 and 125 C, 1.62 V, from a scratch configuration in `build/skew/` | `doc/skew.csv` |
+| `make skew` | `feed`, `op` (30 mismatch samples), `pseudores_swing`, `ac` and `thd` (both settings, and code 31 at 26 dB) at the kit's `sf` and `fs` libraries, -40 and 125 C, 1.62 V, then the register word of `top` in both settings at 1.62 and 1.98 V, from a scratch configuration in `build/skew/` (about 35 min) | `doc/skew.csv` |
 | `make plots` | closed-loop response, bandwidth at every code for tt, ss and ff in both settings, input noise density | `doc/closed_loop.png`, `doc/bandwidth_code.png`, `doc/bandwidth_code.csv`, `doc/input_noise.png` |
 | `make rtbw` | fits the rise-time-bandwidth product | `gistel/rtbw.json` |
 | `make pictures` | renders the drawn blocks | `doc/ota_layout.png`, `doc/biasgen_layout.png` |
