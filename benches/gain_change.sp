@@ -4,11 +4,6 @@
 .include amplifier.inc
 .param code=12 gain=1 ramp=20u release=40u load=25u write=100u period=1u edge=1n width=10u
 
-* The kit's flip-flops need a tight tolerance in this deck. At the default reltol a time step across a
-* clock edge can carry a master latch past its trip point (fs and sf at -40 C), so a wrong word is held.
-* gear at the default tolerance lost a different bit, so trapezoidal integration is kept.
-.options reltol=1e-4
-
 * power-up as in the top bench, so every flip-flop starts from a ramp and not from an operating point
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 

@@ -25,4 +25,9 @@ rsclk sclk_drive sclk 1k
 rsdi sdi_drive sdi 1k
 rsle sle_drive sle 1k
 rrstn rstn_drive rst_n 1k
+
+* The kit's flip-flops need a tight tolerance in a deck with the amplifier. At the default reltol a time
+* step across a clock edge can carry a master latch past its trip point (fs and sf at -40 C), so a wrong
+* word is held. gear at the default tolerance lost a different bit, so trapezoidal integration is kept.
+.options reltol=1e-4
 xreg sclk sdi sle rst_n sdo gain trim4 trim3 trim2 trim1 trim0 vdd 0 trim_reg

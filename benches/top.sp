@@ -5,11 +5,6 @@
 .param code=19 gain=0 ramp=20u release=40u tone=90u
 .param load=25u write=26u period=1u edge=1n
 
-* The kit's flip-flops need a tight tolerance in this deck. At the default reltol a time step across a
-* clock edge can carry a master latch past its trip point (fs and sf at -40 C), so a wrong word is held.
-* gear at the default tolerance lost a different bit, so trapezoidal integration is kept.
-.options reltol=1e-4
-
 * supply ramp with both resets held as a power-on reset would, the register's in serial_write.inc
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrst rst 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+edge} 0)

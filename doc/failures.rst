@@ -173,7 +173,7 @@ Register word lost at the cold skew crossings
 
 ``top`` on the kit's ``fs`` library at -40 C and 1.98 V held word 0 after a write of 19 and of 51, and on ``sf`` at -40 C and 1.62 V it held 31 and 63. The register alone, in the same deck without the amplifier, took the word. Saving the nodes of the ``trim4`` flip-flop showed the mechanism. At the load edge the master latch must keep its state while the feedback device that the clock turns on joins the master node to a node between two off PMOS devices. The kit's cell netlist gives those devices no junction areas, so the floating node sits above ``vdd`` (2.03 V) on little more than gate capacitance, and charge sharing moves the master node. ngspice at the default ``reltol`` of 1e-3 took one step of 0.28 ns across the whole clock edge, and the solution at its end put the master node at 1.36 V, past the latch's trip point, so the latch regenerated to the wrong state. With ``reltol`` at 1e-4 the steps at the edge are 20 to 70 ps, the master node moves by 50 mV and recovers, and the register holds 19. A maximum step of 10 ns did not help, because the step at the edge was already short of it. ``.option method=gear`` at the default tolerance lost a different bit (the ``gain`` flip-flop on the first data edge, word 51 for 19).
 
-Every deck that runs the gate-level register (``top`` and ``gain_change``) now sets ``reltol`` to 1e-4 with trapezoidal integration, and the reason stands beside the option. ``top`` then holds 19 and 51 at the five corners and at the four skew crossings at 1.62 and 1.98 V (``make skew``), and ``gain_change`` reads its bit back at the five corners. Where the register held its word either way (tt and ss_hot, both settings), the option moved ``top``'s gain by less than 0.001 dB and its start-up by less than 0.01 us. The runs that located the cause were made on the revision before the gain network became one unit size. On this revision a copy of ``top`` without the option still holds 0 and 0 at ``fs``, -40 C, 1.98 V and 31 and 63 at ``sf``, -40 C, 1.62 V.
+The include that places the gate-level register in ``top`` and ``gain_change`` (``benches/serial_write.inc``) now sets ``reltol`` to 1e-4 with trapezoidal integration, and the reason stands beside the option. ``top`` then holds 19 and 51 at the five corners and at the four skew crossings at 1.62 and 1.98 V (``make skew``), and ``gain_change`` reads its bit back at the five corners. Where the register held its word either way (tt and ss_hot, both settings), the option moved ``top``'s gain by less than 0.001 dB and its start-up by less than 0.01 us. The runs that located the cause were made on the revision before the gain network became one unit size. On this revision a copy of ``top`` without the option still holds 0 and 0 at ``fs``, -40 C, 1.98 V and 31 and 63 at ``sf``, -40 C, 1.62 V.
 
 Reset switch of quiet at the hot skew
 -------------------------------------
@@ -184,4 +184,9 @@ Feedback units of another size
 ------------------------------
 
 The 26 dB setting split each 200 fF feedback capacitor into two 7 um squares and kept the input capacitors as ten 10 um squares, on the strength of an AC comparison that put one 10 um unit within 0.02 % of two 7 um units. The kit's capacitor model in the sign-off runs has no perimeter term. It takes 2 fF/um2 over the drawn size grown by 0.15 um, so a 10 um unit is 206.0 fF and two 7 um units are 204.5 fF, 0.73 % apart. The ratio Cin/Cf was 10.07, and ``ac`` gave 20.031 dB at tt where the same network of equal units gives 19.965 dB. An edge shift in silicon would move the ratio of the two sizes in the same way. Every capacitor of the gain network is now one 7 um unit, twenty a side for Cin and two for Cf, so the ratio is a count (``signoff sim signoff/gistel.toml ac --corner tt`` before and after).
+
+Rounding in the model's edge fit
+--------------------------------
+
+The unit test that feeds the model's swing fit a gain loss with no edge at all (a pure square law) expects the fit to refuse it. With the numpy and scipy that the registry served for this revision (2.4.6 and 1.17.1), the least-squares weights of both exponential edge terms came out at about +1e-16, so the sign test passed them and the fit went on with edges at 8 V. ``edge_fit`` now counts an edge term only when it carries at least 1e-9 of the gain loss at the end of the fitted range, which rounding never reaches and a real edge exceeds by orders of magnitude (``pytest tests``, 141 passed).
 
