@@ -1,4 +1,4 @@
-CELLS := ota biasgen trim_mirror cmfb pseudores feedbias gain_switch
+CELLS := ota biasgen trim_mirror cmfb pseudores feedbias gain_switch calstep comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ota biasgen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -25,14 +25,19 @@ $(NETLISTS) &: xschem/*.sch xschem/*.sym xschem/xschemrc xschem/netlist.sh
 
 netlists: $(NETLISTS)
 
-# trim register as gates on the kit's cell netlists, for the whole-circuit bench
-build/logic/trim_reg.json: rtl/trim_reg.sv
+# trim register and search as gates on the kit's cell netlists, for the whole-circuit bench
+# lpflow cells are for designs with several power domains
+LOGIC_RTL := rtl/trim_search.sv rtl/trim_reg.sv
+build/logic/trim_reg.json: $(LOGIC_RTL)
 	@mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $<; synth -top trim_reg -flatten; \
-		dfflibmap -liberty $(HD_LIBERTY); abc -liberty $(HD_LIBERTY); opt_clean -purge; stat; write_json $@"
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL); synth -top trim_reg -flatten; \
+		dfflibmap -liberty $(HD_LIBERTY); abc -liberty $(HD_LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
+		opt_clean -purge; stat; write_json $@"
 
+# Each clock pin gets a buffer, as clock tree synthesis gives it in the flow. Without one, the 1 ns edges of
+# cal_clk through the tester's 1 kOhm reached the flip-flops slowly enough that a counter bit missed edges.
 $(LOGIC): build/logic/trim_reg.json gistel/gate_netlist.py
-	$(PYTHON) -m gistel.gate_netlist $< --top trim_reg --library $(HD_SPICE) --output $@
+	$(PYTHON) -m gistel.gate_netlist $< --top trim_reg --clock cal_clk --clock sclk --library $(HD_SPICE) --output $@
 
 logic: $(LOGIC)
 
@@ -103,3 +108,15 @@ skew: build/cells.spice $(LOGIC) $(LAYOUTS)
 .PHONY: model-sweeps
 model-sweeps: build/cells.spice $(LAYOUTS) build/model/gistel_ota.osdi
 	$(PYTHON) -m model.sweeps --corners tt ss_hot --gains 0 1 --jobs 3 --csv doc/model_sweeps.csv --png doc/thd_amplitude.png
+
+# cal_clk period of each gain setting, fitted on the calibration path at tt, 27 C, 1.8 V and code 16,
+# into gistel/search.json, committed
+.PHONY: search-clock
+search-clock: extracted
+	$(PYTHON) -m gistel.fit_search
+
+# the whole-circuit search over 30 mismatch samples at tt, and in the 26 dB setting at the five corners,
+# into doc/search_runs.csv
+.PHONY: search-mismatch
+search-mismatch: build/cells.spice $(LOGIC) $(LAYOUTS)
+	$(PYTHON) -m gistel.search_runs --csv doc/search_runs.csv

@@ -1,4 +1,5 @@
-xdut inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd 0 gistel
+xdut inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst
++ cal_on plate_on plate_dir zero strobe decision vdd 0 gistel
 
 * source impedance and load
 rsinp sinp inp 1k

@@ -9,6 +9,10 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
 * register write from the reset word (gain 0, code 12), after start-up
 .include serial_write.inc
+
+* no search in this bench
+vcal cal_drive 0 0
+vcalclk cal_clk_drive 0 0
 .param pulse={write+8*period}
 
 * the documented procedure: a 10 us rst pulse one period after the load edge

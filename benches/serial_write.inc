@@ -30,4 +30,10 @@ rrstn rstn_drive rst_n 1k
 * step across a clock edge can carry a master latch past its trip point (fs and sf at -40 C), so a wrong
 * word is held. gear at the default tolerance lost a different bit, so trapezoidal integration is kept.
 .options reltol=1e-4
-xreg sclk sdi sle rst_n sdo gain trim4 trim3 trim2 trim1 trim0 vdd 0 trim_reg
+
+* search pins of the tester, the including deck drives cal_drive and cal_clk_drive
+rcal cal_drive cal 1k
+rcalclk cal_clk_drive cal_clk 1k
+
+xreg sclk sdi sle rst_n cal cal_clk rst decision sdo gain trim4 trim3 trim2 trim1 trim0
++ cal_done cal_on plate_on plate_dir zero strobe vdd 0 trim_reg

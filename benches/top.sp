@@ -10,6 +10,10 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrst rst 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+edge} 0)
 .include serial_write.inc
 
+* no search in this bench
+vcal cal_drive 0 0
+vcalclk cal_clk_drive 0 0
+
 * code 19 differs from the reset code 12 in every bit, so a dead serial port shows in code_error
 * the word as a node, for the check of what the register holds
 vcode code_written 0 {32*gain+code}

@@ -24,6 +24,8 @@ Block diagram
                   (outp, outn, vocm)      biasgen <-- im -- trim_mirror <-- iref
                                                                   ^
                                   sclk, sdi, sle, rst_n --> trim_reg --> gain, trim[4:0]
+                                  cal, cal_clk, cal_done <-->  |  ^
+                       Ccal 1 unit a side on xp, xn <-- calstep   comparator (outp, outn)
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -53,12 +55,18 @@ Block diagram
    * - ``gain_switch``
      - ``xschem/gain_switch.sch``
      - transmission gates that put the switched feedback unit's plate on the output (20 dB) or on ``vocm`` (26 dB), with a two-inverter control buffer
+   * - ``calstep``
+     - ``xschem/calstep.sch``
+     - poly-resistor ladder with ``hi``, ``mid`` and ``lo`` taps, powered only during a search, and the transmission gates that put each calibration unit's plate on ``vocm``, ``mid``, ``hi`` or ``lo``
+   * - ``comparator``
+     - ``xschem/comparator.sch``
+     - two resistor-loaded preamplifier stages on ``outp`` and ``outn``, output offset storage, a StrongARM latch and a set-reset latch, biased from ``vtail`` only during a search
    * - ``gistel``
      - ``spice/gistel.spice``
      - top level with the capacitor arrays and the wire loads of the routing between blocks
    * - ``trim_reg``
-     - ``rtl/trim_reg.sv``
-     - serial register holding the gain bit and the code, synthesised onto ``sky130_fd_sc_hd``
+     - ``rtl/trim_reg.sv``, ``rtl/trim_search.sv``
+     - serial register holding the gain bit and the code, and the successive-approximation search that loads the code, synthesised together onto ``sky130_fd_sc_hd``
 
 Ports
 -----
@@ -99,6 +107,14 @@ Ports
      - input
      - CMOS, active high
      - ties each OTA input to its output, held by the chip's power-on reset
+   * - ``cal_on``, ``plate_on``, ``plate_dir``, ``zero``, ``strobe``
+     - input
+     - CMOS
+     - search controls, driven by ``trim_reg``, all low outside a search
+   * - ``decision``
+     - output
+     - CMOS
+     - comparator decision, to ``trim_reg``
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -132,6 +148,21 @@ Ports
    * - ``trim[4:0]``
      - output
      - the code, to the amplifier's ``trim4`` to ``trim0``
+   * - ``cal``
+     - input
+     - a rising edge starts a search, high for as long as the search and its result are wanted
+   * - ``cal_clk``
+     - input
+     - search clock, whose period sets the target bandwidth (see On-chip trim search)
+   * - ``cal_done``
+     - output
+     - high from the end of a completed search until ``cal`` falls
+   * - ``rst``
+     - input
+     - the amplifier's reset, high aborts a search
+   * - ``cal_on``, ``plate_on``, ``plate_dir``, ``zero``, ``strobe``, ``decision``
+     - output, input
+     - to and from the amplifier's search leaves
 
 Operating conditions
 --------------------
@@ -171,7 +202,7 @@ Every figure below is the worst over the corners that its row names, taken from 
 
 The kit's skew libraries (fast NMOS with slow PMOS, and the reverse) are outside the corners above. ``make skew`` runs them at 1.62 V, at -40 and 125 C, with 30 mismatch samples for ``op``, repeats the register write of ``top`` at 1.62 and 1.98 V, and records the figures in ``doc/skew.csv``.
 
-.. list-table:: Skew libraries at 1.62 V, the register word also at 1.98 V (``make skew``, extracted core)
+.. list-table:: Skew libraries at 1.62 V, the register word also at 1.98 V (``make skew`` on the revision before the calibration units, the comparator and the search logic, extracted core)
    :header-rows: 1
 
    * - Figure
@@ -305,7 +336,7 @@ The long linearity sweeps run on the model in both settings (``make model-sweeps
 Trim
 ----
 
-The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the setting's rise-time-bandwidth product (0.3493 at 20 dB, 0.3492 at 26 dB), fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code. The two codes are kept, and each is written with its own gain bit. One code step near code 12 moves the bandwidth by about 3 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of the target at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
+The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the setting's rise-time-bandwidth product (0.3492 at 20 dB, 0.3493 at 26 dB), fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code. The two codes are kept, and each is written with its own gain bit. One code step near code 14 moves the bandwidth by about 2.8 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of the target at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
 
 .. list-table:: Codes that the procedure picks (``trim`` bench in ``signoff run signoff/gistel.toml``, extracted core, 27 C, 1.8 V)
    :header-rows: 1
@@ -316,25 +347,25 @@ The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gis
      - 26 dB code
      - 26 dB bandwidth (MHz)
    * - tt
-     - 12
-     - 0.9918
-     - 10
-     - 0.5072
+     - 14
+     - 1.0066
+     - 11
+     - 0.5021
    * - ss
-     - 13
-     - 1.0134
-     - 10
-     - 0.5076
+     - 14
+     - 0.9985
+     - 11
+     - 0.5021
    * - ff
-     - 12
-     - 0.9931
-     - 10
-     - 0.5039
+     - 14
+     - 1.0092
+     - 11
+     - 0.4994
 
 Trim register
 -------------
 
-The register holds a 6-bit word. A write shifts it in on ``sdi``, one bit on each rising edge of ``sclk`` while ``sle`` is low, the gain bit first and then the code from ``trim[4]`` to ``trim[0]``. ``sle`` is then raised for one more rising edge, which copies the six held bits to ``gain`` and ``trim[4:0]`` without shifting, and is lowered before the next data edge. ``sdo`` carries the top bit of the shift register, so the previous word comes out on it, gain bit first, during the next write. ``rst_n`` low clears the shift register, sets ``gain`` to 0 and ``trim`` to 12 without a clock edge, and it must be released while ``sclk`` is idle.
+The register holds a 6-bit word, which a serial write or a completed search (see On-chip trim search) sets. A write shifts it in on ``sdi``, one bit on each rising edge of ``sclk`` while ``sle`` is low, the gain bit first and then the code from ``trim[4]`` to ``trim[0]``. ``sle`` is then raised for one more rising edge, which copies the six held bits to ``gain`` and ``trim[4:0]`` without shifting, and is lowered before the next data edge. ``sdo`` carries the top bit of the shift register, so the previous word comes out on it, gain bit first, during the next write. ``rst_n`` low clears the shift register, sets ``gain`` to 0 and ``trim`` to 12 without a clock edge, and it must be released while ``sclk`` is idle.
 
 .. list-table:: Register word
    :header-rows: 1
@@ -384,7 +415,138 @@ The register holds a 6-bit word. A write shifts it in on ``sdi``, one bit on eac
 
 The register is taken through the stock OpenROAD flow on ``sky130hd`` by ``make flow``, and its slack with a 5 % derate is in the table above. In the ``top`` bench the register is its gate-level netlist from Yosys on the kit's cell netlists, powered from ``vdd``. That bench ramps the supply with ``rst`` high and ``rst_n`` low, writes the gain bit of the setting under test and code 19 at 1 MHz through 1 kOhm with 1 ns edges, the data changing a quarter period after each falling clock edge, releases ``rst`` and then measures the gain of a 10 kHz tone. Code 19 differs from the reset code in every bit, and the ``trim_write`` row checks that the register holds the whole written word at every corner. ``make skew`` writes both settings' words at the kit's ``sf`` and ``fs`` libraries at -40 and 125 C, 1.62 and 1.98 V.
 
-A deck that runs the register's gate-level cells together with the amplifier must set ``.options reltol=1e-4``. At ngspice's default tolerance one time step can span a whole clock edge and carry a flip-flop's master latch past its trip point, and the register then holds a wrong word (seen at ``fs`` and ``sf``, -40 C). Gear integration at the default tolerance loses a bit as well.
+A deck that runs the register's gate-level cells together with the amplifier must set ``.options reltol=1e-4``. At ngspice's default tolerance one time step can span a whole clock edge and carry a flip-flop's master latch past its trip point, and the register then holds a wrong word (seen at ``fs`` and ``sf``, -40 C). Gear integration at the default tolerance loses a bit as well. The gate-level netlist puts one kit clock buffer between each clock pin and its flip-flops, as the flow's clock tree does, because ``cal_clk``'s 1 ns edges through 1 kOhm made the search's counter miss edges at that tolerance. Device bypass (``.option bypass``) must stay off, because it left the amplifier unresponsive to the calibration plates' steps.
+
+On-chip trim search
+-------------------
+
+The amplifier can trim its own bandwidth at any temperature and supply, with no tester measurement. With the inputs at rest and ``rst`` low, a rising edge of ``cal`` starts a successive-approximation search over the five trim bits, most significant first, clocked by ``cal_clk``. At the end the result is loaded into the trim bits of the register's word and shift register, the gain bit is left as it was, and ``cal_done`` rises. The code stays after ``cal`` falls, until the next serial load or ``rst_n``.
+
+Each decision uses a calibration unit on each OTA input, one more 7 um unit of the gain network, whose bottom plate ``calstep`` moves between two taps of a poly-resistor ladder. A reversal of the two plates steps the differential output from -Vs to +Vs, 200 mV at 20 dB and 400 mV at 26 dB, and a single-pole response crosses its midpoint at tau ln 2. The comparator, zeroed against the settled output with both plates on the ladder's midpoint, strobes one ``cal_clk`` period after the reversal, so each decision tells whether the bandwidth at the trial code lies above the threshold that the clock period sets. A decision of 1 clears the trial bit. Zeroing before every decision stores the amplifier's output offset with the comparator's own.
+
+.. list-table:: Sequence of one search, in ``cal_clk`` periods
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Step
+     - Periods
+     - Plates
+     - ``zero``
+     - ``strobe``
+   * - ``cal`` through the synchroniser, trial code 16, ladder and comparator on
+     - 2 to 3
+     - ``mid``
+     - high
+     - low
+   * - zeroing (first bit)
+     - 32
+     - ``mid``
+     - high
+     - low
+   * - zeroing (bits 3 to 0)
+     - 16
+     - ``mid``
+     - high
+     - low
+   * - zero released
+     - 1
+     - ``mid``
+     - low
+     - low
+   * - output at -Vs
+     - 12
+     - ``lo``, ``hi``
+     - low
+     - low
+   * - reversal to +Vs, strobe one period later
+     - 1
+     - ``hi``, ``lo``
+     - low
+     - rises
+   * - decision sampled at the second edge of the strobe, next bit
+     - 2
+     - ``hi``, ``lo``
+     - low
+     - high
+   * - whole search, ``cal`` to ``cal_done``
+     - 178 to 179
+     -
+     -
+     -
+
+The clock for each setting comes from a delay product fitted once on the calibration path (ladder, plates, amplifier and comparator) at tt, 27 C, 1.8 V and code 16 of the extracted core, by finding the strobe delay at which the decision turns and multiplying it by the bandwidth (``make search-clock``, recorded in ``gistel/search.json``). The threshold is set half a code step above the target, so the search, which ends on the highest code below the threshold, rounds to the nearest code.
+
+.. list-table:: Search clock
+   :header-rows: 1
+
+   * - Setting
+     - Target
+     - Delay product
+     - Code step at the target
+     - ``cal_clk``
+     - Search time
+   * - 20 dB
+     - 1.000 MHz
+     - 0.1176
+     - 2.8 %
+     - 8.624 MHz (115.96 ns)
+     - about 20.8 us
+   * - 26 dB
+     - 0.500 MHz
+     - 0.1147
+     - 3.1 %
+     - 4.428 MHz (225.85 ns)
+     - about 40.4 us
+
+The ``cal_clk`` frequency must be within 1 % of the table's, because the threshold moves with it one for one. A clock that is far too fast or too slow ends on a wrong code, at 0 or 31 if it is far off, and ``cal_done`` still rises. A result of 0 or 31 therefore means that the clock or the gain setting is wrong. A ``cal_clk`` that stops leaves the search where it is, with the ladder and comparator powered, so ``cal`` must be lowered if ``cal_done`` has not risen within 100 us. ``cal`` falling or ``rst`` rising aborts a search at once: the ladder and comparator switch off, the trim bits return to the word held before the search, and ``cal_done`` stays low. If ``cal`` falls within a few nanoseconds of the edge that ends the search, the word can be left partly loaded with ``cal_done`` low, so a search is complete only once ``cal_done`` has been seen high. A ``cal`` that is already high at power-up or at the release of ``rst_n`` starts nothing; it must be seen low first.
+
+Serial loads are ignored while ``cal`` is high, because the register then takes its clock from the search. ``sdo`` presents the searched code after a search, so the gain setting is changed by reading the word out during a write of the new gain bit with the searched code.
+
+.. list-table:: Whole-circuit search at 20 dB on this revision (``search`` bench with its rows in a working copy of the configuration, gate-level logic, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Bandwidth (MHz)
+     - Search time (us)
+     - Production code at 27 C, 1.8 V
+   * - tt
+     - 14
+     - 1.0066
+     - 20.64
+     - 14
+   * - ss, 27 C, 1.8 V
+     - 14
+     - 0.9985
+     - 20.64
+     - 14
+   * - ff, 27 C, 1.8 V
+     - 13
+     - 0.9817
+     - 24.12
+     - 14
+   * - ss_cold
+     - 9
+     - 0.9954
+     - 20.64
+     -
+   * - ss_hot
+     - 23
+     - 0.9866
+     - 20.64
+     -
+   * - ff_cold
+     - 8
+     - 0.9913
+     - 20.64
+     -
+   * - ff_hot
+     - 21
+     - 0.9787
+     - 20.76
+     -
+
+With the code held, the same corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.74 and +1.74 mV at the five corners (``search_offset``), and the calibration step and comparator draw at most 6.9 nA with ``cal`` low (``cal_idle``, ff_hot). The whole-circuit search takes 13 to 17 CPU-minutes a corner, so its rows are not yet in CI, and the search over mismatch and in the 26 dB setting (``make search-mismatch``) has not been run. Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
 
 Conditions for use
 ------------------

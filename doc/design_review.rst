@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. A review of the whole specification (findings 12 to 15) and of the second release's plan (S1 to S5) followed, and the new bias of the pseudo-resistor's feed (``feedbias``) was given to a further reviewer who had only the specification and the changed plan of the block (F1 onwards). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER``, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated. A review of the 26 dB setting gave findings 16 to 19. The results of findings 1 to Q7 were run on the first release (before ``feedbias`` and the split feedback capacitors), those of 12 to F4 on the release that added the 26 dB setting, whose gain network had units of two sizes, and those of 16 to 19, and the runs marked as this revision, on the present design with one unit size. ``make skew`` runs ``feed``, ``op`` (30 mismatch samples), ``pseudores_swing``, ``ac`` and ``thd`` (both settings, and code 31 in the 26 dB setting) at the kit's ``sf`` and ``fs`` libraries, -40 and 125 C, 1.62 V, then ``top`` in both settings at 1.62 and 1.98 V, and writes ``doc/skew.csv``.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. A second reading of the plan later added four cases (R1 to R4). The first cut was then run at the five corners, which gave findings 9 to 11. The third pseudo-resistor (P1 to P5) and the later revision of the OTA cascodes, the CMFB diode and the pseudo-resistor's follower (Q1 onwards) were each given to a reviewer who had only the specification and the changed plan, and who ran the failing cases on block and top-level decks of their own. A review of the whole specification (findings 12 to 15) and of the second release's plan (S1 to S5) followed, and the new bias of the pseudo-resistor's feed (``feedbias``) was given to a further reviewer who had only the specification and the changed plan of the block (F1 onwards). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result. Runs are ``signoff sim signoff/gistel.toml BENCH --corner CORNER``, with ``ota`` and ``biasgen`` extracted from their layouts and the other blocks from their schematics, unless stated. A review of the 26 dB setting gave findings 16 to 19. The on-chip trim search was first sketched with its sizes, timing and sequence and given to a reviewer who had only the specification and the sketch, and who ran short decks on the kit's devices (S6 to S16). The plan's findings on the search (S1, S3 to S5) are listed with the design that answers them. The results of findings 1 to Q7 were run on the first release (before ``feedbias`` and the split feedback capacitors), those of 12 to F4 on the release that added the 26 dB setting, whose gain network had units of two sizes, and those of 16 to 19, and the runs marked as this revision, on the present design with one unit size. ``make skew`` runs ``feed``, ``op`` (30 mismatch samples), ``pseudores_swing``, ``ac`` and ``thd`` (both settings, and code 31 in the 26 dB setting) at the kit's ``sf`` and ``fs`` libraries, -40 and 125 C, 1.62 V, then ``top`` in both settings at 1.62 and 1.98 V, and writes ``doc/skew.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +167,31 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - minor
      - None in this release. The replica loop and the three followers draw about 1.3 uA at tt (``feed`` deck), less than the two 1 uA followers before. The ``idd`` row is met.
      - ``op`` at tt: 70.6 uA at code 31. Met.
+   * - S1
+     - At Vs = 100 mV a static error at the decision moves the threshold by 1.44 % of bandwidth per mV, and a search that stops on the last code on one side of the threshold loses up to a whole code. The plan's 5 mV example ends at 0.905 MHz, and zeroing the comparator on its own inputs leaves the amplifier's untrimmed output offset.
+     - serious
+     - The comparator is zeroed against the settled output with the plates on the ladder's midpoint before every decision, so its stored level holds the amplifier's output offset and its own. Half a code step is folded into the clock (``gistel/search.py``), so the search rounds to the nearest code. Vs is 200 mV (S12), which halves the sensitivity.
+     - Search bench on this revision (``signoff sim signoff/gistel.toml search``, gate-level logic, extracted core): code 14 and 1.0066 MHz at tt, code 14 and 0.9985 MHz on ss at 27 C and 1.8 V and code 13 and 0.9817 MHz on ff there, against production codes 14, 14 and 14. ``search_offset``: mean +- 3 sigma within -1.74 and +1.74 mV at the five corners. The search's rows are not in CI yet (open list). Open.
    * - S2
      - At 26 dB the pseudo-resistor's nonlinear current is 6 dB larger against the fixed 100 fF unit and the loop gain is halved, so THD at ``fs``, 125 C, 1.62 V would reach about -50.9 dB.
      - serious
      - The replica-biased feed (finding 12) keeps the pseudo-resistor's share small. One run at that crossing on a copy with the feed's reference current halved (feed resistance doubled) moved THD at 26 dB by 0.7 dB only, so the remaining distortion there comes from the OTA's output stage, mostly third order (-56.1 dB of third harmonic against -80.9 dB of second, before F1's fix).
      - ``make skew``: THD at ``fs`` 125 C -64.6 dB at 20 dB and -58.5 dB at 26 dB, at ``sf`` 125 C -63.0 and -57.2 dB. ``thd_26db``: -64.6 dB at ss_hot, the worst CI corner. Met.
+   * - S3
+     - At ss_hot the held code gives about 0.8 MHz, so a search picks a code in the twenties, where the PMOS cascode has less room at the positive output peak, and no bench ran ``thd`` away from code 12.
+     - serious
+     - The output stacks are budgeted at code 31, and the project row ``thd_code31`` holds THD at code 31 at every corner.
+     - ``thd_code31``: -88.9 dB at tt, -65.6 dB at ss_hot, -68.8 dB at ff_hot, -86.3 and -89.9 dB cold. The search picks code 23 at ss_hot and 21 at ff_hot. Met.
+   * - S4
+     - One whole-circuit search costs about 10 CPU-minutes, so 30 mismatch samples do not fit CI.
+     - serious
+     - CI runs one gate-level search at each corner, and at 27 C and 1.8 V on the tt, ss and ff processes. The residual decision offset over 30 samples comes from the block bench ``comparator`` (row ``search_offset``). The search over 30 samples at tt and the 26 dB search are ``make search-mismatch``, recorded in ``doc/search_runs.csv``.
+     - ``search_offset`` in CI, 30 samples at each of the five corners. ``make search-mismatch`` has not been run (open list). Open.
+   * - S5
+     - The 50 % delay holds a fixed part (second pole, the zero, plate switches, logic) of about 5 % at 20 dB and 2 % at 26 dB, so one delay product makes the 26 dB clock about 3 % slow.
+     - minor
+     - Each setting has its own product, fitted on the calibration path itself at tt, 27 C, 1.8 V and code 16 from the strobe delay at which the decision turns (``make search-clock``, ``gistel/search.json``).
+     - ``make search-clock``: product 0.1176 (flip at 110.8 ns, 1.061 MHz at code 16) and clock 8.624 MHz at 20 dB, product 0.1147 (198.9 ns, 0.577 MHz) and 4.428 MHz at 26 dB. The 26 dB search has not been run. Open.
    * - F1
      - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), past the 20 mV of ``quiet_shift``, and the loop hands the shift on to the OTA input common mode. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
      - serious
@@ -212,3 +232,58 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - None in this release. The case stays on the open list as ``stack_cold_common_mode``. A stack whose resistance is set by a reference, like the feed, would hold the corner over temperature and is planned for the next release.
      - ``cmstep``, OTA input against output common mode 0.1, 1 and 2 ms after the step: tt 85.1, 85.1 and 85.0 mV, tt at -40 C 84.8, 84.7 and 84.6 mV, ss_cold 86.0, 86.0 and 85.9 mV, ff_cold 83.4, 83.3 and 83.2 mV, ss_hot 69.3, 58.9 and 49.8 mV, ff_hot 75.8, 62.1 and 51.0 mV. Open, listed.
+   * - S6
+     - The sketched NMOS zero switches at a 0.9 V reference do not settle the latch inputs at ss, -40 C, 1.62 V: after a bit that ended at +Vs they leave -160 mV after 32 cycles, the comparator then compares against about +60 mV at the output, every bit is kept and the search ends on code 31.
+     - fatal
+     - The reset level is the ladder's ``lo`` tap, where an NMOS switch has enough drive at ss_cold. Transmission gates at a higher level leaked the stored swing at ff_hot (failures list). The block bench ``comparator`` replays a bit's history (+Vs, zero at mid, -Vs) before it measures.
+     - ``comparator`` at ss_cold, 30 samples: mean 0.06 mV, sigma 0.31 mV. Met.
+   * - S7
+     - One preamplifier stage with 40 kOhm loads gives a gain of 3.1 to 3.8, so the latch's own offset (6.3 mV sigma for the sketched pair) leaves 6 to 7.4 mV at 3 sigma at the output, against 2.5 mV.
+     - serious
+     - Two resistor-loaded preamplifier stages ahead of the output offset storage and a larger StrongARM pair.
+     - ``comparator``: preamplifier gain 15.2 (ff_hot) to 30.2 (ss_cold) at the latch inputs, residual offset mean +- 3 sigma -1.74 to +1.74 mV at ff_hot, the worst corner (``search_offset``, 2.5 mV). Met.
+   * - S8
+     - The sketched toggle that chose between the search's result and the serial word gave code 0 after ``rst_n``, brought back an old result on a second serial load, and lost the searched code on a gain change.
+     - serious
+     - No select. The search loads its result into the word and the shift register on the edge that ends it, through one gated ``cal_clk`` pulse into the register's clock multiplexer (failures list). ``rst_n`` gives the reset word, every serial load after a search takes effect, and ``sdo`` reads the searched code back, so a gain change is a read-modify-write.
+     - ``logic`` bench: serial loads after a search, ``rst_n``, ``rst`` and ``cal`` in mid-search, ``cal`` high at power-up and a stopped ``cal_clk``, against a reference model of both modules, 0 failures. Met.
+   * - S9
+     - A search bench with gate-level cells at ``reltol`` 1e-4 ran at about 26 CPU-seconds per microsecond of search, so a corner would take about two CPU-hours.
+     - serious
+     - The sequence was shortened to 179 cycles (first zero 32, zero 16, settle 12), the deck uses KLU and device bypass (a 4 us stretch went from 193 to 83 CPU-seconds), and ``cal`` rises 50 us after ``rst`` falls. The logic stays on the kit's cell netlists as the specification of the search asks.
+     - Search bench: 13 to 17 CPU-minutes a run on this revision, so its four rows (eight runs) are not in CI yet and stand on the open list. Open.
+   * - S10
+     - The plates were zeroed on ``vocm`` but reversed about the ladder's midpoint, so the mismatch of the two calibration units times that common-mode step (0.19 V at 1.62 V) leaves about 0.55 mV sigma at the output.
+     - moderate
+     - The plates rest on the ladder's midpoint for the whole search, zeroing included, and move to ``vocm`` only outside it.
+     - ``comparator`` replays the plates' history about the midpoint: offset sigma 0.31 to 0.58 mV at the five corners. Met.
+   * - S11
+     - ``pfet_01v8_lvt`` has no model below L = 0.35 um, and at that length the sketched plate switch reaches 34 kOhm at ss_cold, which adds about 2.2 % of fixed delay there.
+     - moderate
+     - Plate switches of NMOS W/L = 2/0.15 with ``pfet_01v8_lvt`` 4/0.35 on a ladder of about 29 kOhm.
+     - ``comparator``: plate time constant 0.40 (ff_cold) to 1.27 ns (ss_cold). Met.
+   * - S12
+     - Decision noise (about 0.5 mV rms at tt at the output for two samples 4 us apart) is not in the budget, and a 100 uV input change within the decision moves it by 1.44 %.
+     - moderate
+     - Vs is 200 mV at 20 dB and 400 mV at 26 dB, which halves both terms. ngspice's devices are silent in transient, so the noise is an estimate from the review and is not simulated. The inputs must be at rest during a search (datasheet).
+     - Estimate only: 0.36 % of bandwidth rms per decision at tt. Not run.
+   * - S13
+     - An off ``pfet_01v8`` at minimum length leaks 269 nA and an off ``pfet_01v8_lvt`` 1.97 uA at ff, 125 C, 1.98 V, each above the 100 nA of ``cal_idle`` alone.
+     - moderate
+     - Every static gate of ``calstep`` and ``comparator`` uses ``pfet_01v8_hvt`` or a long channel, and ``pfet_01v8_lvt`` stays in the plate switches only.
+     - ``cal_idle``: 6.9 nA at ff_hot, 1.4 nA at ss_hot, under 0.2 nA cold and at tt. Met.
+   * - S14
+     - A wrong ``cal_clk`` (the 26 dB clock in the 20 dB setting) ends on code 0 or 31 and still raises ``cal_done``, and a stopped ``cal_clk`` leaves the ladder and comparator on.
+     - minor
+     - None in the logic. The datasheet gives each setting's clock and states that a result of 0 or 31 means the clock or the setting is wrong, and that ``cal`` must be lowered if ``cal_done`` has not risen within 100 us.
+     - ``logic`` bench: a stopped ``cal_clk`` holds the search until ``cal`` falls, 0 failures. Met.
+   * - S15
+     - ``cal`` falling at the edge that ends a search could leave ``cal_done`` high with a partly loaded code.
+     - minor
+     - The sequence follows the synchronised ``cal`` and ``rst``, only the analog controls and the trim select are cleared at once, and ``cal_done`` is cleared by ``cal`` low. The register's multiplexer still switches on the raw ``cal``, so ``cal`` falling within the setup window of that last edge can leave a partly loaded word with ``cal_done`` low (datasheet).
+     - ``logic`` bench: ``cal`` falling in mid-search restores the word held before the search and leaves ``cal_done`` low, 0 failures. Met.
+   * - S16
+     - One period from the ``plate_dir`` edge to the ``strobe`` edge sets the threshold, so 1 ns of skew between them moves the searched bandwidth by 0.9 %.
+     - minor
+     - Both are ``dfrtp_1`` flip-flops on the same clock net. The flow bench prints their clock-to-output delays.
+     - ``flow``: plate_dir and strobe 3.370 and 3.371 ns at the slow corner, 1.040 and 1.041 ns at the fast corner, 0.002 ns apart (routed netlist). In the SPICE netlist the two flip-flops drive different loads. Met.

@@ -190,3 +190,23 @@ Rounding in the model's edge fit
 
 The unit test that feeds the model's swing fit a gain loss with no edge at all (a pure square law) expects the fit to refuse it. With the numpy and scipy that the registry served for this revision (2.4.6 and 1.17.1), the least-squares weights of both exponential edge terms came out at about +1e-16, so the sign test passed them and the fit went on with edges at 8 V. ``edge_fit`` now counts an edge term only when it carries at least 1e-9 of the gain loss at the end of the fitted range, which rounding never reaches and a real edge exceeds by orders of magnitude (``pytest tests``, 141 passed).
 
+
+Shift register clocked by the search
+------------------------------------
+
+The first clock of the word and shift flip-flops was a multiplexer on the raw ``cal`` pin, ``cal ? cal_clk : sclk``, so that the search could load its result on ``cal_clk``. The logic bench gave 6863 mismatches. The shift register shifts ``sdi`` on every edge with ``sle`` low, so every ``cal_clk`` edge of a search moved it, and the word's own enable was not enough. The multiplexer now takes ``cal_clk`` gated by ``load``, a flip-flop on the falling edge of ``cal_clk`` that is high for the one cycle that ends a search, so the register sees exactly one edge from the search. Both inputs of the multiplexer are low whenever ``cal`` changes, so the switch itself makes no edge (``python3 -m gistel.logic_bench``, 0 failures).
+
+Comparator latch that remembered its last decision
+--------------------------------------------------
+
+The comparator's first cut fed the StrongARM outputs straight into a NAND set-reset latch. The NAND inputs loaded the two latch nodes unequally once the set-reset latch had flipped, so the StrongARM favoured its last decision, and the block bench showed a systematic 7 mV at the latch inputs (1.5 mV referred to the amplifier output). Two inverters now sit between each StrongARM output and a NOR set-reset latch. Transmission gates as zero switches (finding S6) leaked the stored swing of the storage nodes at ff_hot (-2.6 mV), so the zero switches are NMOS devices to the ladder's ``lo`` tap, where an NMOS has enough drive at ss_cold (``signoff sim signoff/gistel.toml comparator`` at the five corners).
+
+Search counter at slow clock edges
+----------------------------------
+
+The first whole-circuit search at tt ended on code 1 after 28.7 us, where the sequence takes 21 us. A run from an operating point that saved the search's controls showed phases of 49 to 56 ``cal_clk`` cycles where the logic counts 32, and 16 to 21 where it counts 16. The same synthesised netlist run in Icarus with the kit's cell models gave 32 and 16, so the flip-flops missed edges in ngspice. ``cal_clk`` reached every clock pin with its 1 ns edges through the tester's 1 kOhm. The logic alone counted right with 0.1 ns edges, or at ``reltol`` 1e-5, and wrong at 1e-4 with trapezoidal or gear integration, so this is the time-step artefact of the serial write (entry above) at slow clock edges. In the product every clock pin reaches its flip-flops through the clock tree that the flow builds, so ``gistel/gate_netlist.py`` now puts one kit clock buffer (``clkbuf_8``) between ``cal_clk`` and its sinks, and one after ``sclk``. With it the logic counts 32 and 16 at ``reltol`` 1e-4 with 1 ns edges (logic-alone decks in ``build/``, not kept).
+
+Device bypass in the search decks
+---------------------------------
+
+To cut the CPU time of the gate-level search, its deck first ran with ``.options klu bypass=1``, which took a 4 us stretch of the logic from 193 to 83 CPU-seconds. The delay fit then found no strobe delay at which the decision turned. A run of one decision saved the output: with the plates at -Vs, ``outp - outn`` sat at 0.3 mV instead of -191 mV, because ngspice skipped re-evaluating devices whose terminals moved by only a few millivolts, and the amplifier never answered the plate step. Without bypass the same deck gives -191.6 mV and a crossing after the reversal. The search and fit decks now use KLU alone (115 CPU-seconds for the same stretch), and the first search result at tt, which was run with bypass, is void.

@@ -5,7 +5,7 @@ export DESIGN_NAME = trim_reg
 export DESIGN_NICKNAME = trim_reg
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_SETUP)/../rtl/trim_reg.sv
+export VERILOG_FILES = $(FLOW_SETUP)/../rtl/trim_search.sv $(FLOW_SETUP)/../rtl/trim_reg.sv
 export SDC_FILE = $(FLOW_SETUP)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -19,9 +19,13 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 10.12 10.88 59.8 59.84
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 10.12 10.88 89.7 89.76
 export PLACE_DENSITY = 0.4
+
+# The dummy loads that CTS adds to balance the gated cal_clk leave a cell output without
+# a net, on which the final report's image step stops and hangs. CTS runs without them.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 export OR_SEED = 20
 export NUM_CORES = 2

@@ -20,6 +20,8 @@ ROUTE_COUNTS = [
     "detailedroute__antenna__violating__pins",
 ]
 SLACK = re.compile(r"^worst_slack = (-?\d+(\.\d+)?)$", re.M)
+# the reversal and the strobe, launched one period apart
+OUTPUTS = ("plate_dir", "strobe")
 TROUBLE = re.compile(r"^(\[?(ERROR|WARNING)\b|Error:|Warning:)", re.M)
 
 
@@ -111,7 +113,13 @@ def worst_slack(root, work, corner, check):
     found = SLACK.findall(text)
     if len(found) != 1:
         raise BenchError(f"no worst slack in {work / name}.log")
-    return float(found[0][0])
+    delays = {}
+    for port in OUTPUTS:
+        delay = re.findall(rf"^{port}_delay = (-?\d+\.\d+)$", text, re.M)
+        if len(delay) != 1:
+            raise BenchError(f"no clock-to-output delay of {port} in {work / name}.log")
+        delays[port] = float(delay[0])
+    return float(found[0][0]), delays
 
 
 def main():
@@ -125,15 +133,20 @@ def main():
         count = violations(work)
 
         # one corner in each session
-        setup = worst_slack(root, work, SLOW, "max")
-        hold = worst_slack(root, work, FAST, "min")
+        setup, slow = worst_slack(root, work, SLOW, "max")
+        hold, fast = worst_slack(root, work, FAST, "min")
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    skew = max(abs(delays["strobe"] - delays["plate_dir"]) for delays in (slow, fast))
     print(f"violations = {count}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    for port in OUTPUTS:
+        print(f"{port}_slow_ns = {slow[port]:.4f}")
+        print(f"{port}_fast_ns = {fast[port]:.4f}")
+    print(f"strobe_skew_ns = {skew:.4f}")
     return 0
 
 

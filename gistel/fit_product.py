@@ -49,6 +49,13 @@ def write_header(folder, corner, root=None):
     return header
 
 
+def fit_includes(root, folder):
+    """Include lines of the fit decks: the tt header, the leaves with the drawn ones extracted, the top level."""
+    header = write_header(folder, CORNER, root)
+    netlists = [header, *leaf_netlists(root, folder), trim_bench.top_level(root)]
+    return [f'.include "{path}"' for path in netlists]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m gistel.fit_product",
                                      description="Fits the rise-time-bandwidth product of each gain setting at tt, 27 C, 1.8 V and the mid code.")
@@ -61,9 +68,7 @@ def main(arguments=None):
     output = root / options.output
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        header = write_header(folder, CORNER)
-        netlists = [header, *leaf_netlists(root, folder), trim_bench.top_level(root)]
-        includes = [f'.include "{path}"' for path in netlists]
+        includes = fit_includes(root, folder)
 
         code = trim_bench.MID_CODE
         settings = {}

@@ -4,11 +4,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = "rtl/trim_reg.sv"
+RTL = ["rtl/trim_search.sv", "rtl/trim_reg.sv"]
 BENCH = "benches/trim_reg_tb.sv"
 RESET_BENCH = "benches/trim_reg_reset_tb.sv"
-# gain, trim[4:0] and sdo, each driven straight by a flop
-OUTPUT_BITS = 7
+# sdo, gain, trim[4:0], cal_done and the five analog controls
+OUTPUT_BITS = 13
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.M)
 # icarus reports unsupported constructs as "sorry" and may still build a partial design
@@ -40,7 +40,7 @@ def run(command, log, folder):
 
 
 def simulate(root, folder, bench, name):
-    sources = [root / bench, root / RTL]
+    sources = [root / bench, *(root / path for path in RTL)]
     for path in sources:
         if not path.exists():
             raise BenchError(f"{path} is missing")
@@ -74,7 +74,7 @@ def main():
 
         bench = simulate(root, folder, BENCH, "trim_reg_tb")
         failures = figure(bench, "failures", "trim_reg_tb")
-        for key in ("checks", "loads", "resets"):
+        for key in ("checks", "loads", "resets", "searches"):
             if figure(bench, key, "trim_reg_tb") <= 0:
                 raise BenchError(f"trim_reg_tb ran with no {key}")
 

@@ -28,6 +28,9 @@ RUNS = [
     ("thd", ["--at", "gain=0,1"], ["thd_db", "cm_shift_mv", "cm_error_mv"]),
     ("thd", ["--at", "gain=1", "--at", "code=31"], ["thd_db", "cm_shift_mv", "cm_error_mv"]),
     ("top", ["--at", "gain=0,1", "--at", "vdd=1.62,1.98"], ["code_held", "code_error", "gain_db"]),
+    ("thd", ["--at", "code=31"], ["thd_db", "cm_error_mv"]),
+    ("comparator", ["--samples", str(SAMPLES)], ["offset_mv", "idle_na"]),
+    ("search", ["--at", "vdd=1.62,1.98", "-j", "2"], ["code", "bw_mhz", "search_us"]),
 ]
 
 # signoff sim prints one line a run, "name=value" or "name=low..high(sigma s)" over samples

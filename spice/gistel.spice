@@ -1,4 +1,5 @@
-.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd vss
+.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst
++ cal_on plate_on plate_dir zero strobe decision vdd vss
 
 * gain network, every capacitor one 7 um cap_mim_m3_1 unit of about 117 fF
 * input capacitors, twenty units a side, top plates on the ota inputs
@@ -49,6 +50,10 @@ xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* calibration units, one a side, bottom plates stepped by calstep during a search
+xccalp xp calp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccaln xn caln sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * second units in for 20 dB, parked on vocm for 26 dB
 xswp vdd vss platep outn vocm gain gain_switch
 xswn vdd vss platen outp vocm gain gain_switch
@@ -63,6 +68,10 @@ xota vdd vss xp xn outp outn vcmfb vtail vcasn vcasp ota
 xcmfb vdd vss outp outn vocm vtail vcmfb cmfb
 xbias vdd vss im vocm vtail vcasn vcasp biasgen
 xtrim vdd vss iref im trim4 trim3 trim2 trim1 trim0 trim_mirror
+
+* trim search, idle and drawing no current while cal_on is low
+xstep vdd vss cal_on plate_on plate_dir vocm calp caln vref calstep
+xcmp vdd vss outp outn vtail vref cal_on zero strobe decision comparator
 
 * estimated wire loads
 * mim bottom plates on the driven nodes, 20 units at about 1.7 fF each
@@ -80,5 +89,15 @@ cwvfeed vfeed vss 10f
 cwvcasn vcasn vss 10f
 cwvcasp vcasp vss 10f
 cwim im vss 20f
+* calibration plates, ladder tap and the register's lines to the search leaves
+cwcalp calp vss 5f
+cwcaln caln vss 5f
+cwvref vref vss 5f
+cwcalon cal_on vss 5f
+cwplateon plate_on vss 5f
+cwplatedir plate_dir vss 5f
+cwzero zero vss 5f
+cwstrobe strobe vss 5f
+cwdecision decision vss 5f
 
 .ends gistel

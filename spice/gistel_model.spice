@@ -1,6 +1,7 @@
 * gistel with the behavioural ota in place of the ota and cmfb transistors
 * the bench that includes this file defines the card ota_model and loads gistel_ota.osdi
-.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst vdd vss
+.subckt gistel inp inn outp outn vocm iref trim4 trim3 trim2 trim1 trim0 gain rst
++ cal_on plate_on plate_dir zero strobe decision vdd vss
 
 * gain network, every capacitor one 7 um cap_mim_m3_1 unit of about 117 fF
 * input capacitors, twenty units a side, top plates on the ota inputs
@@ -50,6 +51,10 @@ xcfp0 xp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfp1 xp platep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn0 xn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn1 xn platen sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* calibration units with their plates at rest on vocm, the search is not modelled
+xccalp xp vocm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccaln xn vocm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * second units in for 20 dB, parked on vocm for 26 dB
 xswp vdd vss platep outn vocm gain gain_switch

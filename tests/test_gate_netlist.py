@@ -55,3 +55,27 @@ def test_constant_pin_fails():
 def test_missing_module_fails():
     with pytest.raises(gate_netlist.NetlistError, match="absent"):
         gate_netlist.convert(design(), "absent", cells())
+
+
+def test_clock_reaches_the_flop_through_its_buffer():
+    lines = gate_netlist.convert(design(), "toggle", cells(), ["clock"])
+    buffer = next(line.split() for line in lines if line.endswith("sky130_fd_sc_hd__clkbuf_8"))
+    assert buffer[1:-1] == ["clock", "vss", "vss", "vdd", "vdd", "clock_tree"]
+    flop = next(line.split() for line in lines if line.endswith("sky130_fd_sc_hd__dfrtp_1"))
+    assert flop[5] == "clock_tree"
+    assert lines[0] == ".subckt toggle clock reset_n state1 state0 vdd vss"
+    assert sum(line.lower().startswith(".subckt sky130_fd_sc_hd__clkbuf_8") for line in lines) == 1
+
+
+def test_clock_buffer_needs_a_single_bit_input():
+    with pytest.raises(gate_netlist.NetlistError, match="single-bit input"):
+        gate_netlist.convert(design(), "toggle", cells(), ["state"])
+    with pytest.raises(gate_netlist.NetlistError, match="single-bit input"):
+        gate_netlist.convert(design(), "toggle", cells(), ["absent"])
+
+
+def test_clock_buffer_must_be_in_the_library():
+    library = cells()
+    del library["sky130_fd_sc_hd__clkbuf_8"]
+    with pytest.raises(gate_netlist.NetlistError, match="clkbuf_8"):
+        gate_netlist.convert(design(), "toggle", library, ["clock"])

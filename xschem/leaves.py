@@ -1,4 +1,4 @@
-from draw import Cell, Diode, Mos
+from draw import Cap, Cell, Diode, Mos, Res
 
 N = "nfet_01v8"
 NL = "nfet_01v8_lvt"
@@ -239,4 +239,180 @@ gain_switch = Cell(
     ],
 )
 
-CELLS = [ota, biasgen, trim_mirror, cmfb, pseudores, feedbias, gain_switch]
+
+PH = "pfet_01v8_hvt"
+
+# static gates, hvt pmos so that idle leakage at ff_hot stays in nanoamperes
+SMALL_GATE = dict(wn=0.42, wp=0.84)
+DRIVE_GATE = dict(wn=1, wp=2)
+
+
+def inverter(name, a, y, wn, wp, why=""):
+    return [
+        Mos(f"{name}p", PH, d=y, g=a, s="vdd", b="vdd", w=wp, l=0.15, nf=1, why=why),
+        Mos(f"{name}n", N, d=y, g=a, s="vss", b="vss", w=wn, l=0.15, nf=1),
+    ]
+
+
+def nand(name, inputs, y, wn, wp, why=""):
+    devices = [Mos(f"{name}p{index}", PH, d=y, g=a, s="vdd", b="vdd", w=wp, l=0.15, nf=1,
+                   why=why if index == 0 else "") for index, a in enumerate(inputs)]
+    # series stack, first input nearest the output
+    nodes = [y] + [f"{name}_s{index}" for index in range(1, len(inputs))] + ["vss"]
+    devices += [Mos(f"{name}n{index}", N, d=nodes[index], g=a, s=nodes[index + 1], b="vss",
+                    w=wn * len(inputs), l=0.15, nf=1) for index, a in enumerate(inputs)]
+    return devices
+
+
+def nor(name, inputs, y, wn, wp, why=""):
+    # series stack, first input nearest the output
+    nodes = [y] + [f"{name}_s{index}" for index in range(1, len(inputs))] + ["vdd"]
+    devices = [Mos(f"{name}p{index}", PH, d=nodes[index], g=a, s=nodes[index + 1], b="vdd",
+                   w=wp * len(inputs), l=0.15, nf=1, why=why if index == 0 else "") for index, a in enumerate(inputs)]
+    devices += [Mos(f"{name}n{index}", N, d=y, g=a, s="vss", b="vss", w=wn, l=0.15, nf=1)
+                for index, a in enumerate(inputs)]
+    return devices
+
+
+def gate_switch(name, a, b, on, off, wn, wp, why=""):
+    # transmission gate, nmos gate on, pmos gate off
+    return [
+        Mos(f"{name}n", N, d=a, g=on, s=b, b="vss", w=wn, l=0.15, nf=1, why=why),
+        Mos(f"{name}p", PL, d=a, g=off, s=b, b="vdd", w=wp, l=0.35, nf=1),
+    ]
+
+
+# ladder unit, about 1.6 kohm; eighteen in series, taps hi, mid and lo at units 7, 9 and 11
+LADDER_UNIT = dict(model="res_high_po", w=1, l=4)
+LADDER_NODES = ["top"] + [f"t{index}" for index in range(1, 7)] + ["hi", "u1", "mid", "d1", "lo"] \
+    + [f"b{index}" for index in range(1, 7)] + ["bot"]
+
+
+def ladder():
+    return [Res(f"r{index}", p=LADDER_NODES[index], m=LADDER_NODES[index + 1], b="vss",
+                why="ladder unit; hi and lo four of eighteen units apart, 0.4 V at 1.8 V" if index == 0 else "",
+                **LADDER_UNIT) for index in range(len(LADDER_NODES) - 1)]
+
+
+def plate(name, node, up, up_b, down, down_b):
+    # up: plate to hi, down: plate to lo
+    return (
+        gate_switch(f"mv{name}", node, "vocm", "calon_b", "calon_d", 0.42, 0.84,
+                    why="parks the plate on vocm outside a search, no speed needed")
+        + gate_switch(f"mm{name}", node, "mid", "mid_on", "mid_b", 2, 4,
+                      why="rest level for the whole search, so zeroing and reversals share one common mode")
+        + gate_switch(f"mh{name}", node, "hi", up, up_b, 2, 4,
+                      why="lvt pmos at l 0.35, its shortest model; with the tap about 7 kohm, under 2 ns into 130 fF")
+        + gate_switch(f"ml{name}", node, "lo", down, down_b, 2, 4, why="")
+    )
+
+
+calstep = Cell(
+    "calstep",
+    ports=SUPPLIES + [("cal_on", "in"), ("plate_on", "in"), ("plate_dir", "in"), ("vocm", "in"),
+                      ("calp", "out"), ("caln", "out"), ("vref", "out")],
+    devices=[
+        Mos("mhead", "pfet_01v8", d="top", g="calon_b", s="vdd", b="vdd", w=16, l=0.5, nf=4,
+            why="ladder header, regular vt, off leakage tens of picoamperes at ff_hot"),
+        Mos("mfoot", N, d="bot", g="calon_d", s="vss", b="vss", w=4, l=0.5, nf=1,
+            why="ladder footer; with both ends open the taps float to vocm through the off plate gates"),
+    ]
+    + ladder()
+    + [
+        # the latch resets to lo, where its nmos zero gates keep 0.3 V of overdrive at ss_cold and
+        # stay far from conducting while the preamp swings the storage nodes at ff_hot
+        Res("rref", "res_high_po", p="lo", m="vref", b="vss", w=1, l=1,
+            why="short link from the lo tap to the comparator's reset level"),
+    ]
+    + plate("p", "calp", "up", "up_b", "down", "down_b")
+    + plate("n", "caln", "down", "down_b", "up", "up_b")
+    + inverter("mi0", "cal_on", "calon_b", **SMALL_GATE, why="local phases of cal_on")
+    + inverter("mi1", "calon_b", "calon_d", **DRIVE_GATE)
+    + inverter("mi2", "plate_on", "plate_on_b", **SMALL_GATE, why="plate select decode")
+    + inverter("mi3", "plate_dir", "plate_dir_b", **SMALL_GATE)
+    + nand("mg0", ["calon_d", "plate_on_b"], "mid_b", **SMALL_GATE)
+    + inverter("mi4", "mid_b", "mid_on", **DRIVE_GATE)
+    + nand("mg1", ["calon_d", "plate_on", "plate_dir"], "up_b", **SMALL_GATE,
+           why="plate_dir 1: calp to hi, caln to lo, outp - outn at +vs")
+    + inverter("mi5", "up_b", "up", **DRIVE_GATE)
+    + nand("mg2", ["calon_d", "plate_on", "plate_dir_b"], "down_b", **SMALL_GATE)
+    + inverter("mi6", "down_b", "down", **DRIVE_GATE)
+    + [
+        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd",
+              area=120, pj=50, why="well of the header, the plate gates and the decode, 12 x 10 um"),
+    ],
+)
+
+# preamplifier load, about 30 kohm, 0.3 V at 10 uA
+LOAD_RES = dict(model="res_high_po", w=0.35, l=30)
+
+comparator = Cell(
+    "comparator",
+    ports=SUPPLIES + [("inp", "in"), ("inn", "in"), ("vtail", "in"), ("vref", "in"), ("cal_on", "in"),
+                      ("zero", "in"), ("strobe", "in"), ("decision", "out")],
+    devices=[
+        Mos("m1a", NL, d="s1n", g="inp", s="tail1", b="vss", w=4, l=0.5, nf=1,
+            why="first pair, lvt for room under 1.0 V inputs, about 6 fF on each output"),
+        Mos("m1b", NL, d="s1p", g="inn", s="tail1", b="vss", w=4, l=0.5, nf=1, why="first pair"),
+        Res("r1a", p="vdd", m="s1n", b="vss", why="first load", **LOAD_RES),
+        Res("r1b", p="vdd", m="s1p", b="vss", why="first load", **LOAD_RES),
+        Mos("ms1", N, d="tail1", g="cal_on", s="foot1", b="vss", w=4, l=0.5, nf=1,
+            why="bias switch, long for its off leakage"),
+    ]
+    + units("m1t", 8, NMOS_UNIT, "eight bias units, 20 uA at the nominal code into 30 kohm loads, which keeps "
+            "the drop and gain of 10 uA into 60 kohm and halves the preamp delay and its spread over the corners",
+            d="foot1", g="vtail", s="vss", b="vss")
+    + [
+        Mos("m2a", NL, d="s2n", g="s1p", s="tail2", b="vss", w=4, l=0.5, nf=1, why="second pair"),
+        Mos("m2b", NL, d="s2p", g="s1n", s="tail2", b="vss", w=4, l=0.5, nf=1, why="second pair"),
+        Res("r2a", p="vdd", m="s2n", b="vss", why="second load", **LOAD_RES),
+        Res("r2b", p="vdd", m="s2p", b="vss", why="second load", **LOAD_RES),
+        Mos("ms2", N, d="tail2", g="cal_on", s="foot2", b="vss", w=4, l=0.5, nf=1, why="bias switch"),
+    ]
+    + units("m2t", 8, NMOS_UNIT, "eight bias units", d="foot2", g="vtail", s="vss", b="vss")
+    + [
+        Cap("cca", "cap_mim_m3_1", top="la", bottom="s2p", w=7, l=7,
+            why="offset storage, one array unit; bottom plate on the driven side"),
+        Cap("ccb", "cap_mim_m3_1", top="lb", bottom="s2n", w=7, l=7, why="offset storage"),
+    ]
+    + [
+        Mos("mzan", N, d="la", g="zero_d", s="vref", b="vss", w=1, l=0.15, nf=1,
+            why="zero gate, nmos alone at the lo tap; a pmos half leaked the stored swing away at ff_hot"),
+        Mos("mzbn", N, d="lb", g="zero_d", s="vref", b="vss", w=1, l=0.15, nf=1, why="zero gate"),
+    ]
+    + inverter("mi0", "zero", "zero_b", **SMALL_GATE, why="local buffer of zero")
+    + inverter("mi1", "zero_b", "zero_d", **SMALL_GATE)
+    + inverter("mi2", "strobe", "clk_b", **SMALL_GATE, why="local clock from strobe")
+    + inverter("mi3", "clk_b", "clk", **DRIVE_GATE)
+    + [
+        Mos("mlt", N, d="ltail", g="clk", s="vss", b="vss", w=2, l=0.15, nf=1, why="latch tail"),
+        Mos("mla", NL, d="da", g="la", s="ltail", b="vss", w=2, l=0.5, nf=1,
+            why="latch pair, lvt for its drive at a 0.6 V input level; 1 um2, because a larger gate on the "
+            "floating storage node slows the second stage, most of all at 125 C, and the preamp gain divides "
+            "its offset"),
+        Mos("mlb", NL, d="db", g="lb", s="ltail", b="vss", w=2, l=0.5, nf=1, why="latch pair"),
+        Mos("mxa", N, d="xa", g="xb", s="da", b="vss", w=1, l=0.3, nf=1, why="cross-coupled pair"),
+        Mos("mxb", N, d="xb", g="xa", s="db", b="vss", w=1, l=0.3, nf=1, why="cross-coupled pair"),
+        Mos("mpa", PH, d="xa", g="xb", s="vdd", b="vdd", w=1, l=0.3, nf=1, why="cross-coupled pair"),
+        Mos("mpb", PH, d="xb", g="xa", s="vdd", b="vdd", w=1, l=0.3, nf=1, why="cross-coupled pair"),
+        Mos("mrxa", PH, d="xa", g="clk", s="vdd", b="vdd", w=0.84, l=0.15, nf=1, why="precharge"),
+        Mos("mrxb", PH, d="xb", g="clk", s="vdd", b="vdd", w=0.84, l=0.15, nf=1, why="precharge"),
+        Mos("mrda", PH, d="da", g="clk", s="vdd", b="vdd", w=0.84, l=0.15, nf=1, why="precharge"),
+        Mos("mrdb", PH, d="db", g="clk", s="vdd", b="vdd", w=0.84, l=0.15, nf=1, why="precharge"),
+    ]
+    # inverters first, because a gate of the set-reset latch on xa or xb couples its switching back
+    # into one side only and makes the latch favour its last decision
+    + inverter("mi4", "xa", "ya", **SMALL_GATE, why="isolates the latch nodes, equal loads on xa and xb")
+    + inverter("mi5", "xb", "yb", **SMALL_GATE)
+    + nor("mg0", ["ya", "q"], "qb", **SMALL_GATE, why="set-reset latch, holds while both latch outputs are precharged")
+    + nor("mg1", ["yb", "qb", "calon_b"], "q", **SMALL_GATE,
+          why="third input clears the latch while the comparator is off, where it could otherwise rest at its balance point")
+    + inverter("mi6", "qb", "decision", **DRIVE_GATE, why="output buffer, 1 when inp - inn was above its zeroed level")
+    + inverter("mi7", "cal_on", "calon_b", **SMALL_GATE, why="clear of the set-reset latch")
+    + [
+        Diode("dwell", "sky130_fd_pr__model__parasitic__diode_ps2nw", anode="vss", cathode="vdd",
+              area=80, pj=40, why="well of the latch, the gates and the zero switches, 10 x 8 um"),
+    ],
+)
+
+CELLS = [ota, biasgen, trim_mirror, cmfb, pseudores, feedbias, gain_switch, calstep, comparator]
