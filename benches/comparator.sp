@@ -3,14 +3,7 @@
 .include amplifier.inc
 .param code=12
 
-* trim code and gain as cmos levels
-etrim4 trim4 0 vdd 0 {b4}
-etrim3 trim3 0 vdd 0 {b3}
-etrim2 trim2 0 vdd 0 {b2}
-etrim1 trim1 0 vdd 0 {b1}
-etrim0 trim0 0 vdd 0 {b0}
-.param gain=0
-egain gain 0 vdd 0 {gain}
+.include code_bits.inc
 
 * search clock period and the closed-loop gain from input to output
 .param per={115n*(1+gain)}
