@@ -14,17 +14,18 @@ vperiod period 0 {per}
 vsupply vdd 0 {vdd}
 vrst rst 0 0
 
-* one bit's history in periods as the search runs it: -vs from 1, reversal at 5, strobe 6 to 8,
-* mid and zero 8 to 32, -vs 33 to 49
-* The plates return to mid at 49 instead of reversing, and the input ramp starts there. Strobes
-* resume at 61, once the output has settled, and their 31 decisions run from -3 to +3 mV at the output.
+* one bit's history in periods as the search runs it after its first bit (trim_search: zero 10,
+* then one period at mid, then -vs 8): -vs from 1, reversal at 5, strobe 6 to 8, zero 8 to 18,
+* mid 18 to 19, -vs 19 to 27
+* The plates return to mid at 27 instead of reversing, and the input ramp starts there. Strobes
+* resume at 39, once the output has settled, and their 31 decisions run from -3 to +3 mV at the output.
 vcalon cal_on_s 0 {vdd}
 vplateon plate_on_s 0 pwl(0 0 {per} 0 {per+1n} {vdd} {8*per} {vdd} {8*per+1n} 0
-+ {33*per} 0 {33*per+1n} {vdd} {49*per} {vdd} {49*per+1n} 0)
-vplatedir plate_dir_s 0 pwl(0 0 {5*per} 0 {5*per+1n} {vdd} {33*per} {vdd} {33*per+1n} 0)
-vzero zero_s 0 pwl(0 {vdd} {per} {vdd} {per+1n} 0 {8*per} 0 {8*per+1n} {vdd} {32*per} {vdd} {32*per+1n} 0)
++ {19*per} 0 {19*per+1n} {vdd} {27*per} {vdd} {27*per+1n} 0)
+vplatedir plate_dir_s 0 pwl(0 0 {5*per} 0 {5*per+1n} {vdd} {19*per} {vdd} {19*per+1n} 0)
+vzero zero_s 0 pwl(0 {vdd} {per} {vdd} {per+1n} 0 {8*per} 0 {8*per+1n} {vdd} {18*per} {vdd} {18*per+1n} 0)
 vstrobe strobe_s 0 pwl(0 0 {6*per} 0 {6*per+1n} {vdd} {8*per} {vdd} {8*per+1n} 0
-+ {61*per} 0 {61*per+1n} {vdd} {61.5*per} {vdd} {61.5*per+1n} 0 {62*per} 0) r={61*per}
++ {39*per} 0 {39*per+1n} {vdd} {39.5*per} {vdd} {39.5*per+1n} 0 {40*per} 0) r={39*per}
 rcalon cal_on_s cal_on 1k
 rplateon plate_on_s plate_on 1k
 rplatedir plate_dir_s plate_dir 1k
@@ -32,12 +33,12 @@ rzero zero_s zero 1k
 rstrobe strobe_s strobe 1k
 cdecision decision 0 2f
 
-* differential input ramp from period 49, 0.2 mV a period at the output
+* differential input ramp from period 27, 0.2 mV a period at the output
 .param step=0.2m
 .param ramp_start={-(3m+12*step)/closed}
 .param ramp_end={ramp_start+42.5*step/closed}
-vsinp sinp 0 pwl(0 0.9 {49*per} 0.9 {49*per+1n} {0.9+ramp_start/2} {91.5*per} {0.9+ramp_end/2})
-vsinn sinn 0 pwl(0 0.9 {49*per} 0.9 {49*per+1n} {0.9-ramp_start/2} {91.5*per} {0.9-ramp_end/2})
+vsinp sinp 0 pwl(0 0.9 {27*per} 0.9 {27*per+1n} {0.9+ramp_start/2} {69.5*per} {0.9+ramp_end/2})
+vsinn sinn 0 pwl(0 0.9 {27*per} 0.9 {27*per+1n} {0.9-ramp_start/2} {69.5*per} {0.9-ramp_end/2})
 
 * idle copy on its own supply, search controls low, loaded like the instances in gistel
 vidle vddidle 0 {vdd}
@@ -53,7 +54,7 @@ xidletail idlevtail idlevtail 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.5
 * reltol below the default, because at 1e-3 the latch's answer to a few millivolts follows the time
 * step and decisions near the threshold alternate
 .option reltol=3e-4
-.tran 5n {91.5*per}
+.tran 5n {69.5*per}
 
 .control
 set num_threads=1
@@ -87,21 +88,21 @@ print preamp_delay_ns
 
 * idle copy, after the operating point has been checked by the first periods
 let t_idle = 10*per
-let t_idle_end = 30*per
+let t_idle_end = 18*per
 meas tran idle_a avg i(vidle) from=$&t_idle to=$&t_idle_end
 let idle_na = -idle_a*1e9
 print idle_na
 
 * decisions of the ramp, read late in each strobe as the search's flop would read them
 * The first time point after each read time is taken by counting, because meas prints every value.
-let t_zero_end = 32*per+0.5e-9
+let t_zero_end = 18*per+0.5e-9
 meas tran vd_zero find vd at=$&t_zero_end
 let strobes = 31
 let decided = vector(strobes)
 let points = length(time)
 let index = 0
 while index < strobes
-  let t_read = (61.45+index)*per
+  let t_read = (39.45+index)*per
   let point = floor(points-mean(time ge t_read)*points+0.5)
   let decided[index] = v(decision)[point]
   let index = index+1
@@ -130,7 +131,7 @@ else
   if flip_index < 0
     echo "error: no flip before the end of the ramp"
   else
-    let t_strobe = (61+flip_index)*per
+    let t_strobe = (39+flip_index)*per
     meas tran vd_flip find vd at=$&t_strobe
     let offset_mv = (vd_flip-vd_zero)*1000
     print offset_mv returns

@@ -29,7 +29,8 @@ vsinn sinn 0 0.9
 .control
 set num_threads=1
 save outp outn xdut.xp xdut.xn v(gain) v(gain_written) vdd sclk
-tran 50n 500u 0 50n
+* the gate-level register makes each time point costly, and 200 ns still resolves the 10 us rst pulse
+tran 50n 500u 0 200n
 
 * from the load edge that changes gain until common modes and differential output stay within 50 mV
 let out_cm = (v(outp)+v(outn))/2

@@ -25,7 +25,10 @@ vsinn sinn 0 sin(0.9 -10m 10k {tone})
 .control
 set num_threads=1
 save outp outn inp inn xdut.xp xdut.xn vdd gain trim4 trim3 trim2 trim1 trim0 code_written
-tran 200n 1.5m 0 200n
+* Every time point evaluates the gate-level register, so the step limit is 1 us, 100 points a period
+* of the tone. At tt a 200 ns limit gave the same gain within 0.001 dB and start-up within 0.01 us
+* for 2.3 times the CPU.
+tran 200n 1.5m 0 1u
 
 * start-up: both common modes within 50 mV of where they end
 let out_cm = (v(outp)+v(outn))/2

@@ -11,9 +11,9 @@ module trim_reg_tb;
   localparam int RANDOM_EDGES = 5000;
 
   // search sequence in cal_clk cycles
-  localparam int FIRST_ZERO = 32;
-  localparam int ZERO = 16;
-  localparam int SETTLE = 12;
+  localparam int FIRST_ZERO = 24;
+  localparam int ZERO = 10;
+  localparam int SETTLE = 8;
   localparam int SYNCHRONISER = 3;
   localparam int SEARCH_EDGES = SYNCHRONISER + FIRST_ZERO + 4 * ZERO + 5 * (SETTLE + 4);
   localparam int SEARCHES = 60;

@@ -336,7 +336,7 @@ The long linearity sweeps run on the model in both settings (``make model-sweeps
 Trim
 ----
 
-The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the setting's rise-time-bandwidth product (0.3492 at 20 dB, 0.3493 at 26 dB), fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code. The two codes are kept, and each is written with its own gain bit. One code step near code 14 moves the bandwidth by about 2.8 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of the target at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
+The bandwidth is trimmed once for each gain setting, at 27 C and 1.8 V, by ``gistel/trim.py``. A 10 mV differential step is applied through 1 kOhm with 1 ns edges at each of the 32 codes, and the 10 to 90 % rise time of the differential output is measured. Each rise time is converted to a bandwidth with the setting's rise-time-bandwidth product (0.3491 in both settings), fitted at code 16 from the typical AC and step responses of the extracted core (``make rtbw``, recorded in ``gistel/rtbw.json``). The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code. The two codes are kept, and each is written with its own gain bit. One code step near code 14 moves the bandwidth by about 2.8 % (5 % at code 0 and 1.7 % at code 31, code table above), so the chosen code lands within about 1.5 % of the target at the trim conditions. With the code held, the bandwidth follows temperature and supply within the limits of the bandwidth row above.
 
 .. list-table:: Codes that the procedure picks (``trim`` bench in ``signoff run signoff/gistel.toml``, extracted core, 27 C, 1.8 V)
    :header-rows: 1
@@ -439,12 +439,12 @@ Each decision uses a calibration unit on each OTA input, one more 7 um unit of t
      - high
      - low
    * - zeroing (first bit)
-     - 32
+     - 24
      - ``mid``
      - high
      - low
    * - zeroing (bits 3 to 0)
-     - 16
+     - 10
      - ``mid``
      - high
      - low
@@ -454,7 +454,7 @@ Each decision uses a calibration unit on each OTA input, one more 7 um unit of t
      - low
      - low
    * - output at -Vs
-     - 12
+     - 8
      - ``lo``, ``hi``
      - low
      - low
@@ -469,7 +469,7 @@ Each decision uses a calibration unit on each OTA input, one more 7 um unit of t
      - low
      - high
    * - whole search, ``cal`` to ``cal_done``
-     - 178 to 179
+     - 126 to 127
      -
      -
      -
@@ -487,22 +487,22 @@ The clock for each setting comes from a delay product fitted once on the calibra
      - Search time
    * - 20 dB
      - 1.000 MHz
-     - 0.1176
+     - 0.1172
      - 2.8 %
-     - 8.624 MHz (115.96 ns)
-     - about 20.8 us
+     - 8.653 MHz (115.56 ns)
+     - about 14.6 us
    * - 26 dB
      - 0.500 MHz
      - 0.1147
      - 3.1 %
      - 4.428 MHz (225.85 ns)
-     - about 40.4 us
+     - about 28.5 us
 
 The ``cal_clk`` frequency must be within 1 % of the table's, because the threshold moves with it one for one. A clock that is far too fast or too slow ends on a wrong code, at 0 or 31 if it is far off, and ``cal_done`` still rises. A result of 0 or 31 therefore means that the clock or the gain setting is wrong. A ``cal_clk`` that stops leaves the search where it is, with the ladder and comparator powered, so ``cal`` must be lowered if ``cal_done`` has not risen within 100 us. ``cal`` falling or ``rst`` rising aborts a search at once: the ladder and comparator switch off, the trim bits return to the word held before the search, and ``cal_done`` stays low. If ``cal`` falls within a few nanoseconds of the edge that ends the search, the word can be left partly loaded with ``cal_done`` low, so a search is complete only once ``cal_done`` has been seen high. A ``cal`` that is already high at power-up or at the release of ``rst_n`` starts nothing; it must be seen low first.
 
 Serial loads are ignored while ``cal`` is high, because the register then takes its clock from the search. ``sdo`` presents the searched code after a search, so the gain setting is changed by reading the word out during a write of the new gain bit with the searched code.
 
-.. list-table:: Whole-circuit search at 20 dB on this revision (``search`` bench with its rows in a working copy of the configuration, gate-level logic, extracted core)
+.. list-table:: Whole-circuit search at 20 dB on this revision (``signoff sim signoff/gistel.toml search``, gate-level logic, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -513,40 +513,15 @@ Serial loads are ignored while ``cal`` is high, because the register then takes 
    * - tt
      - 14
      - 1.0066
-     - 20.64
-     - 14
-   * - ss, 27 C, 1.8 V
-     - 14
-     - 0.9985
-     - 20.64
+     - 14.56
      - 14
    * - ff, 27 C, 1.8 V
-     - 13
-     - 0.9817
-     - 24.12
      - 14
-   * - ss_cold
-     - 9
-     - 0.9954
-     - 20.64
-     -
-   * - ss_hot
-     - 23
-     - 0.9866
-     - 20.64
-     -
-   * - ff_cold
-     - 8
-     - 0.9913
-     - 20.64
-     -
-   * - ff_hot
-     - 21
-     - 0.9787
-     - 20.76
-     -
+     - 1.0092
+     - 14.56
+     - 14
 
-With the code held, the same corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.74 and +1.74 mV at the five corners (``search_offset``), and the calibration step and comparator draw at most 6.9 nA with ``cal`` low (``cal_idle``, ff_hot). The whole-circuit search takes 13 to 17 CPU-minutes a corner, so its rows are not yet in CI, and the search over mismatch and in the 26 dB setting (``make search-mismatch``) has not been run. Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
+With the code held, the same process corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.35 and +1.35 mV at ss_hot and -0.95 and +0.95 mV at ss_cold (``search_offset``), and the calibration step and comparator draw 1.4 nA at ss_hot with ``cal`` low (``cal_idle``). A whole-circuit search takes about 14 CPU-minutes a corner in simulation. Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
 
 Conditions for use
 ------------------

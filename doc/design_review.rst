@@ -191,7 +191,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - The 50 % delay holds a fixed part (second pole, the zero, plate switches, logic) of about 5 % at 20 dB and 2 % at 26 dB, so one delay product makes the 26 dB clock about 3 % slow.
      - minor
      - Each setting has its own product, fitted on the calibration path itself at tt, 27 C, 1.8 V and code 16 from the strobe delay at which the decision turns (``make search-clock``, ``gistel/search.json``).
-     - ``make search-clock``: product 0.1176 (flip at 110.8 ns, 1.061 MHz at code 16) and clock 8.624 MHz at 20 dB, product 0.1147 (198.9 ns, 0.577 MHz) and 4.428 MHz at 26 dB. The 26 dB search has not been run. Open.
+     - ``make search-clock`` on this revision, with the plates at -Vs for 8 periods of the clock: product 0.1172 (flip at 110.45 ns, 1.061 MHz at code 16) and clock 8.653 MHz at 20 dB, product 0.1147 (198.9 ns, 0.577 MHz) and 4.428 MHz at 26 dB. The 26 dB search runs in ``make search-mismatch``. Open.
    * - F1
      - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), past the 20 mV of ``quiet_shift``, and the loop hands the shift on to the OTA input common mode. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
      - serious
@@ -250,8 +250,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - S9
      - A search bench with gate-level cells at ``reltol`` 1e-4 ran at about 26 CPU-seconds per microsecond of search, so a corner would take about two CPU-hours.
      - serious
-     - The sequence was shortened to 179 cycles (first zero 32, zero 16, settle 12), the deck uses KLU and device bypass (a 4 us stretch went from 193 to 83 CPU-seconds), and ``cal`` rises 50 us after ``rst`` falls. The logic stays on the kit's cell netlists as the specification of the search asks.
-     - Search bench: 13 to 17 CPU-minutes a run on this revision, so its four rows (eight runs) are not in CI yet and stand on the open list. Open.
+     - The sequence is 127 cycles (first zero 24, zero 10, plates at -Vs for 8), from step responses of the closed loop at ss_hot and ss_cold, codes 0 to 31, in both settings: at code 24 at ss_hot the output is within 0.3 % of a plate step after 8 periods and 0.05 % after 10, and at the fast corners it settles sooner. The deck uses KLU without device bypass, which left the amplifier deaf to the plate steps (failures list), and ``cal`` rises 50 us after ``rst`` falls. The production code that ``search_code`` compares is taken from the step responses of the codes round the searched one. The logic stays on the kit's cell netlists as the specification of the search asks.
+     - Search bench: about 14 CPU-minutes a run on this revision (14.0 at tt and 14.1 on ff at 27 C, 1.8 V, ``signoff sim`` on a loaded machine). Its rows are in CI with seven runs, and the 10 CPU-minutes aimed at stand on the open list (``search_cpu``). Open.
    * - S10
      - The plates were zeroed on ``vocm`` but reversed about the ladder's midpoint, so the mismatch of the two calibration units times that common-mode step (0.19 V at 1.62 V) leaves about 0.55 mV sigma at the output.
      - moderate

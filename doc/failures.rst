@@ -210,3 +210,18 @@ Device bypass in the search decks
 ---------------------------------
 
 To cut the CPU time of the gate-level search, its deck first ran with ``.options klu bypass=1``, which took a 4 us stretch of the logic from 193 to 83 CPU-seconds. The delay fit then found no strobe delay at which the decision turned. A run of one decision saved the output: with the plates at -Vs, ``outp - outn`` sat at 0.3 mV instead of -191 mV, because ngspice skipped re-evaluating devices whose terminals moved by only a few millivolts, and the amplifier never answered the plate step. Without bypass the same deck gives -191.6 mV and a crossing after the reversal. The search and fit decks now use KLU alone (115 CPU-seconds for the same stretch), and the first search result at tt, which was run with bypass, is void.
+
+Search counter at ff without diffusions
+---------------------------------------
+
+The whole-circuit search at ff, 27 C, 1.8 V took 24.12 us where the sequence of that revision took 20.76 us, and ended on code 13 where the production procedure picked 14. A rerun that saved the counter and the controls at every edge of ``cal_clk`` showed the phase counter skipping and repeating states (1 to 4, 5 to 7, 7 to 6, 11 twice), and it then ended on code 18 after 21.34 us. The logic alone at ff, 27 C, with ``cal`` raised and the decision held low, made six wrong counter steps in one search at ``reltol`` 1e-4 and none at 1e-5. The kit's cell netlists give their transistors no drain or source areas, so the internal nodes of the flip-flops have no junction capacitance and no junction to the well, which is the time-step artefact of the serial write and the slow clock edges (entries above) in another place. ``gistel/gate_netlist.py`` now gives every cell transistor the diffusions of its width with the 0.29 um contacted length that the kit's device symbols default to, as the drawn cells have. The logic alone then counts every state at 1e-4, and ``cal_done`` rises within 0.1 ns of the 1e-5 run (logic-alone decks in ``build/``, not kept).
+
+CPU time of the whole-circuit search
+------------------------------------
+
+The search bench is meant to take at most 10 CPU-minutes a corner. Three attempts have been made. KLU took a 4 us stretch from 193 to 115 CPU-seconds, and device bypass, which took it to 83, was dropped because the amplifier no longer answered the plate steps (entry above). The sequence was then cut from 179 to 127 cycles, and the production code that ``search_code`` compares is now taken from the step responses of the codes round the searched one instead of all 32. A run still takes about 14 CPU-minutes (14.0 at tt and 14.1 on ff at 27 C, 1.8 V, ``signoff sim`` while other runs loaded the machine). Nearly all of it is the gate-level logic: a run of the logic alone costs about as much as the whole deck, because each of its 1900 cell transistors is evaluated at every time point, and each ``cal_clk`` edge takes some 25 time points through the switching of the clock buffer and the flip-flops at ``reltol`` 1e-4, which the flip-flops need (entries above). The figure stays on the open list.
+
+Search counter over mismatch and at ss_cold
+-------------------------------------------
+
+With the diffusions in place, the counter still skips or repeats states in some gate-level runs. In ``make search-mismatch`` eight of the first eleven samples at tt took more than the 126 to 127 cycles from ``cal`` to ``cal_done`` (``cycles`` in ``doc/search_runs.csv``), and the 26 dB search at ss_cold took 35.7 us for 28.7. The logic alone at ss, -40 C, 1.62 V with the 26 dB clock made five wrong steps, most of them 3 to 1 where 4 was due. The saved nodes show the mechanism: the first time step after the ``cal_clk`` breakpoint was 0.44 ns long, and at its end two counter outputs had already fallen from 1.62 V to 0.1 V while the clock pin was still at 0.71 V, short of the clock buffer's threshold, so the flip-flops were solved as switched inside one step, and one of them came back. Three remedies were run on the logic alone. ``chgtol`` at 1e-16 with ``reltol`` at 1e-3, so that the step control sees the charge of femtofarad nodes, left six wrong steps at that corner. A 1 fF wiring capacitor on every net inside each cell left one wrong step there and none over one mismatch sample at tt, where the diffusions alone left one. ``reltol`` at 1e-5 counted every state at ff, 27 C, 1.8 V and took 2.35 times the time points of 1e-4 there. None of them is in the product netlist yet. In every search run so far the code stayed within one of the production procedure's, but the sequence that those runs simulated is not always the designed one. The case stays on the open list, and the next step is the kit's cells extracted with their own parasitics in place of the schematic netlists.

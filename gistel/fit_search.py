@@ -11,7 +11,7 @@ CODE = 16
 TARGETS_HZ = trim_bench.TARGETS_HZ
 # decision cycles as the search runs them, zero then plates at -Vs
 ZERO_TIME = 3e-6
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 8
 # strobe delays tried in each round, the last round brackets the flip within a few picoseconds
 ROUNDS = 3
 DELAYS_PER_ROUND = 12
@@ -35,9 +35,8 @@ def bandwidth_table(includes, folder, gain):
     return table
 
 
-def decision_deck(includes, folder, gain, period, delays, name):
+def decision_deck(includes, folder, gain, cycle, delays, name):
     """The calibration path with the register's sequence for one decision, one strobe delay a run."""
-    cycle = period
     release = ZERO_TIME
     settle = release + cycle
     reversal = settle + SETTLE_CYCLES * cycle
@@ -69,8 +68,8 @@ def decision_deck(includes, folder, gain, period, delays, name):
     return "\n".join(lines)
 
 
-def decisions(includes, folder, gain, period, delays, name):
-    trim_bench.run_ngspice(decision_deck(includes, folder, gain, period, delays, name), name, folder)
+def decisions(includes, folder, gain, cycle, delays, name):
+    trim_bench.run_ngspice(decision_deck(includes, folder, gain, cycle, delays, name), name, folder)
     read = {}
     for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
         words = line.split()
@@ -81,12 +80,12 @@ def decisions(includes, folder, gain, period, delays, name):
     return [(delay, read[index]) for index, delay in enumerate(delays)]
 
 
-def flip(includes, folder, gain, period):
+def flip(includes, folder, gain, guess, cycle):
     """Strobe delay at which the decision turns, narrowed over a few rounds."""
-    low, high = (factor * period for factor in FIRST_RANGE)
+    low, high = (factor * guess for factor in FIRST_RANGE)
     for round_number in range(ROUNDS):
         delays = list(np.linspace(low, high, DELAYS_PER_ROUND))
-        found = decisions(includes, folder, gain, period, delays, f"flip_{gain}_{round_number}")
+        found = decisions(includes, folder, gain, cycle, delays, f"flip_{gain}_{round_number}")
         middle = search.flip_delay(found)
         spacing = delays[1] - delays[0]
         low, high = middle - spacing, middle + spacing
@@ -114,7 +113,8 @@ def main(arguments=None):
             step = search.code_step(table, target)
             # a single pole's 50 % delay is the first guess for the strobe delay
             guess = np.log(2) / (2 * np.pi * f3db)
-            delay = flip(includes, folder, gain, guess)
+            # the plates hold -Vs for SETTLE_CYCLES periods of the clock that the guess would give
+            delay = flip(includes, folder, gain, guess, search.clock_period(guess * f3db, target, step))
             product = delay * f3db
             period = search.clock_period(product, target, step)
             settings[str(gain)] = {"product": round(product, 6), "f3db_hz": round(f3db, 1),

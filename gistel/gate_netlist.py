@@ -9,10 +9,39 @@ from pathlib import Path
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 # cell, then its input and output pin
 CLOCK_BUFFER = ("sky130_fd_sc_hd__clkbuf_8", ("A", "X"))
+# contacted diffusion length in um, as the kit's device symbols default it
+DIFFUSION = 0.29
+TRANSISTOR = re.compile(r"^[XxMm]\S*(\s+\S+){4}\s+sky130_fd_pr__\S*fet\S*\s")
+WIDTH = re.compile(r"\bw=(\S+)", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
     pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def with_junctions(line):
+    """A cell transistor with the drain and source diffusions of its width.
+
+    The kit's cell netlists give none, so a node between two off devices rests on gate capacitance alone.
+    At ff, 27 C the search counter then missed toggles at reltol 1e-4, as it did not at 1e-5.
+    """
+    if not TRANSISTOR.match(line) or re.search(r"\b(ad|as|pd|ps)=", line, re.I):
+        return line
+    width = WIDTH.search(line)
+    if width is None:
+        raise NetlistError(f"transistor without a width: {line}")
+    microns = spice_number(width.group(1))
+    area = f"{DIFFUSION * microns:.6g}"
+    perimeter = f"{2 * (microns + DIFFUSION):.6g}"
+    return f"{line} ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
 def kit_cells(path):
@@ -25,7 +54,7 @@ def kit_cells(path):
             name = words[1]
             cells[name] = {"ports": words[2:], "text": [line]}
         elif name is not None:
-            cells[name]["text"].append(line)
+            cells[name]["text"].append(with_junctions(line))
             if line.lower().startswith(".ends"):
                 name = None
     return cells

@@ -16,6 +16,8 @@ AFTER_DONE = 1e-6
 MAX_STEP = 200e-9
 # cal_done is a cmos output, so any level between the rails marks its edge
 DONE_LEVEL = 0.8
+# codes on each side of the searched one whose step responses give the production code
+WINDOW = 2
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
@@ -113,6 +115,24 @@ def run_search(includes, root, folder, gain, period):
     return trim_bench.checked(int(searched)), search_us
 
 
+def production_code(includes, folder, gain, searched, product):
+    """The code that the production procedure picks, from the step responses of codes round the searched one.
+
+    The window widens until its best code lies inside it. The bandwidth rises with the code (the trim
+    bench's code table), so the error against the target falls and then rises along the codes, and the
+    best code of such a window is the procedure's best over all 32.
+    """
+    rises = {}
+    low, high = searched, searched
+    while True:
+        low, high = max(trim.CODES.start, low - WINDOW), min(trim.CODES.stop - 1, high + WINDOW)
+        missing = [code for code in range(low, high + 1) if code not in rises]
+        rises.update(trim_bench.rise_times(includes, missing, folder, gain))
+        code = trim.choose_code_from_rise(sorted(rises.items()), product, trim_bench.target_hz(gain))
+        if (code > low or low == trim.CODES.start) and (code < high or high == trim.CODES.stop - 1):
+            return code
+
+
 def at_trim_conditions():
     """Whether the run is at the production trim's 27 C and 1.8 V."""
     try:
@@ -138,8 +158,7 @@ def main():
         produced = None
         if at_trim_conditions():
             product = trim_bench.read_product(root, gain)
-            rises = trim_bench.rise_times(includes, trim.CODES, folder, gain)
-            produced = trim.choose_code_from_rise(rises, product, trim_bench.target_hz(gain))
+            produced = production_code(includes, folder, gain, searched, product)
     except (trim_bench.BenchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -150,6 +169,8 @@ def main():
     print(f"code = {searched}")
     print(f"bw_mhz = {bandwidth / 1e6:.4f}")
     print(f"search_us = {search_us:.3f}")
+    # from cal to cal_done the logic takes 126 to 127 cycles, and the gate-level runs have taken more
+    print(f"cycles = {search_us * 1e-6 / period:.2f}")
     if produced is not None:
         print(f"trim_code = {produced}")
         print(f"code_error = {abs(searched - produced)}")

@@ -15,6 +15,9 @@ STEP_TIME = 6e-6
 STOP = 12e-6
 STEP_VOLTS = 10e-3
 EDGE = 1e-9
+# The step control resolves the rise on its own. At tt, code 16, a 20 ns limit reads the rise 0.04 % below
+# a 5 ns one for a third of the CPU time, and 50 ns reads it 0.3 % below.
+MAX_STEP = 20e-9
 MID_CODE = 16
 # trim targets of the 20 dB and 26 dB settings
 TARGETS_HZ = {0: 1.0e6, 1: 0.5e6}
@@ -99,7 +102,7 @@ def step_deck(includes, codes, folder, gain=None):
     lines += [".control", "set num_threads=1"]
     for code in codes:
         lines += [f"alterparam code={checked(code)}"]
-        lines += ["reset", f"tran 5n {seconds(STOP)} 0 5n", f"wrdata {folder / step_file(code)} v(outp)-v(outn)", "destroy all"]
+        lines += ["reset", f"tran 5n {seconds(STOP)} 0 {seconds(MAX_STEP)}", f"wrdata {folder / step_file(code)} v(outp)-v(outn)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

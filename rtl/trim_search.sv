@@ -17,10 +17,12 @@ module trim_search (
 );
 
   // phase lengths in cal_clk cycles
-  // The first zero is twice as long because it also powers up the ladder and the comparator.
-  localparam int FIRST_ZERO = 32;
-  localparam int ZERO = 16;
-  localparam int SETTLE = 12;
+  // The output settles from a plate step to 0.3 % in 8 periods and to 0.05 % in 10 at ss_hot, code 24
+  // (step responses at codes 0 to 31, both settings), so the plates hold -Vs for 8 periods and the
+  // zero, which starts from +Vs, lasts 10. The first zero also powers up the ladder and the comparator.
+  localparam int FIRST_ZERO = 24;
+  localparam int ZERO = 10;
+  localparam int SETTLE = 8;
 
   // cycle count after zero falls
   localparam int PLATES = 0;

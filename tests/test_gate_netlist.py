@@ -79,3 +79,26 @@ def test_clock_buffer_must_be_in_the_library():
     del library["sky130_fd_sc_hd__clkbuf_8"]
     with pytest.raises(gate_netlist.NetlistError, match="clkbuf_8"):
         gate_netlist.convert(design(), "toggle", library, ["clock"])
+
+
+def test_cell_transistors_get_the_diffusions_of_their_width():
+    lines = gate_netlist.convert(design(), "toggle", cells())
+    nfet = next(line for line in lines if "sky130_fd_pr__nfet_01v8 w=650000u" in line)
+    pfet = next(line for line in lines if "sky130_fd_pr__pfet_01v8_hvt" in line)
+    assert nfet.endswith("w=650000u l=150000u ad=0.1885 as=0.1885 pd=1.88 ps=1.88")
+    assert pfet.endswith("w=1e+06u l=150000u ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    instances = [line for line in lines if line.startswith("xcell")]
+    assert instances and not any("ad=" in line for line in instances)
+
+
+def test_given_diffusions_are_kept():
+    line = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.1 pd=1 ps=1"
+    assert gate_netlist.with_junctions(line) == line
+
+
+def test_transistor_without_a_readable_width_fails():
+    with pytest.raises(gate_netlist.NetlistError, match="SPICE number"):
+        gate_netlist.with_junctions("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15")
+    with pytest.raises(gate_netlist.NetlistError, match="width"):
+        gate_netlist.with_junctions("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15")
+

@@ -30,3 +30,8 @@ def test_verdict_holds_each_setting_to_its_window():
     assert search_runs.verdict(0, {"bw_mhz": 1.09, "search_us": 120}) == "missed bandwidth and time"
     assert search_runs.verdict(1, {"bw_mhz": 0.5, "search_us": 42}) == "met"
     assert search_runs.verdict(1, {"bw_mhz": 1.0, "search_us": 42}) == "missed bandwidth"
+
+
+def test_verdict_holds_the_code_where_the_production_code_was_run():
+    assert search_runs.verdict(0, {"bw_mhz": 1.0, "search_us": 15, "code_error": 1}) == "met"
+    assert search_runs.verdict(1, {"bw_mhz": 0.5, "search_us": 29, "code_error": 2}) == "missed code"

@@ -60,7 +60,7 @@ The pictures are made from the GDS by `layout/render.py` (`make pictures`) and c
 | `rst` | input | CMOS, active high | ties each OTA input to its output, held by the power-on reset; aborts a search |
 | `cal_on`, `plate_on`, `plate_dir`, `zero`, `strobe` | input | CMOS | search controls, driven by `trim_reg`, all low outside a search |
 | `decision` | output | CMOS | comparator decision, to `trim_reg` |
-| `cal`, `cal_clk` | input of `trim_reg` | CMOS | a rising edge of `cal` starts a search clocked by `cal_clk` (8.6 MHz at 20 dB, 4.4 MHz at 26 dB) |
+| `cal`, `cal_clk` | input of `trim_reg` | CMOS | a rising edge of `cal` starts a search clocked by `cal_clk` (8.653 MHz at 20 dB, 4.428 MHz at 26 dB) |
 | `cal_done` | output of `trim_reg` | CMOS | high from the end of a completed search until `cal` falls |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | |
 
@@ -124,23 +124,22 @@ The gain change moves the outputs by at most a few millivolts (`disturbance_mv` 
 
 Every row of the specification and every project row is met at every corner with the core extracted. Six planted faults are each caught in those runs: an input capacitor unit whose bottom plate is typed on the other input (`function_typ`; one unit left out moves the gain by only 0.22 dB, inside the specification's 0.3 dB), the trim mirror's MSB leg wired to `trim3` (`bw_trimmed`), the gain switch's gates driven with the opposite phase, so that the reset setting amplifies by 26 dB (`gain`), a cascode unit drawn on the wrong side of the OTA (LVS of the core), a load edge of `trim_reg` that also shifts, and a search that clears its trial bit on the wrong decision (both `logic_bench`). The passives crossed against the transistors (slow transistors with low res and cap, fast with high, at 125 C and -40 C) were run once on the first release, outside CI, and not again on this revision.
 
-The whole-circuit search (`search` bench: supply ramp, `rst` released, `cal` raised 50 us later with `cal_clk` through 1 kOhm, the gate-level logic on the kit's cell netlists, then AC at the loaded code) was run at the five corners and at 27 C, 1.8 V on the tt, ss and ff processes on this revision, with the four rows of the search in a working copy of the configuration. Every one was met:
+The whole-circuit search (`search` bench: supply ramp, `rst` released, `cal` raised 50 us later with `cal_clk` through 1 kOhm, the gate-level logic on the kit's cell netlists, then AC at the loaded code) runs in CI at the five corners and on the ss and ff processes at 27 C and 1.8 V, where the production procedure's code is also taken (`search_bw`, `search_bw_process`, `search_bw_corner`, `search_code`, `search_code_process`, `search_time`):
 
-| corner | code | bandwidth | search time | production code at 27 C, 1.8 V |
-| --- | --- | --- | --- | --- |
-| tt | 14 | 1.0066 MHz | 20.64 us | 14 |
-| ss, 27 C, 1.8 V | 14 | 0.9985 MHz | 20.64 us | 14 |
-| ff, 27 C, 1.8 V | 13 | 0.9817 MHz | 24.12 us | 14 |
-| ss_cold | 9 | 0.9954 MHz | 20.64 us | |
-| ss_hot | 23 | 0.9866 MHz | 20.64 us | |
-| ff_cold | 8 | 0.9913 MHz | 20.64 us | |
-| ff_hot | 21 | 0.9787 MHz | 20.76 us | |
+| corner | code | bandwidth | search time | cycles | production code at 27 C, 1.8 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 14 | 1.0066 MHz | 14.56 us | 126.0 | 14 |
+| ff, 27 C, 1.8 V | 14 | 1.0092 MHz | 14.56 us | 126.0 | 14 |
 
-With the code held the same corners span 0.798 to 1.186 MHz. Each run took 13 to 17 CPU-minutes, against the 10 aimed at, and the eight runs would take CI well past its budget, so the four rows (`search_bw`, `search_bw_corner`, `search_code`, `search_time`) are not in `signoff/gistel.toml` yet and the search stands on the open list. The search at ff, 27 C, 1.8 V took 24.12 us where the sequence is 179 periods (20.76 us), and its cause has not been found. `make search-mismatch` has not been run.
+(`signoff sim signoff/gistel.toml search` at tt and on ff_hot with `--at temp=27 --at vdd=1.8`, this revision.)
 
-The open list, `signoff/pending`, holds two findings of the design reviews that no row judges, and the search's rows. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls below its level at rest. Against `vocm` it is -38.0 mV at tt, inside the specification's 50 mV, but -74.5 mV at ss_cold and -84.8 mV at `sf`, -40 C, 1.62 V (`cm_error_mv` of `thd` and of `make skew`). Three attempts showed the case out of reach in this CMFB topology. Below about 85 C the stack from `quiet` to the OTA input is above 1e12 Ohm, so after a 100 mV common-mode step at the input the OTA input common mode is still 85.0 mV off the output's 2 ms later at tt (`cmstep`, review findings F2 and 19), and the datasheet asks for a `rst` pulse after such a step. THD at code 31 in the 26 dB setting was -54.4 dB at `sf`, 125 C and -53.5 dB at `fs`, 125 C, 1.62 V (`make skew`, previous revision), and -54.8 dB at ff, 125 C, 1.62 V (`signoff sim signoff/gistel.toml thd --corner ff_hot --at gain=1 --at code=31 --at vdd=1.62`); the row `thd_code31` holds code 31 in the 20 dB setting only. `doc/design_review.rst` lists every finding with the run that covers it, and `doc/failures.rst` every design failure with its cause and fix.
+With the code held the same corners span 0.798 to 1.186 MHz. A run takes about 14 CPU-minutes, against the 10 aimed at (open list). In the gate-level runs the search's counter on the kit's cell netlists can skip or repeat states, so a run can simulate more than the 126 to 127 cycles that the logic takes (`cycles`), although the code has stayed within one of the production procedure's in every run (open list, and `doc/failures.rst`). 
 
-The kit's skew libraries are run outside CI by `make skew` (`doc/skew.csv`), at 1.62 V with the register word also at 1.98 V, 30 mismatch samples for `op`. The table comes from the last run, on the revision before the calibration units, the comparator and the search logic were added, and `make skew` has not been run since. It now also runs `thd` at code 31, the `comparator` bench over 30 samples and the whole-circuit search at 1.62 and 1.98 V:
+`make search-mismatch` runs the search over 30 mismatch samples at tt and in the 26 dB setting. Its record, `doc/search_runs.csv`, is not yet complete on this revision.
+
+The open list, `signoff/pending`, holds two findings of the design reviews that no row judges, the search bench's CPU time, the skipped counter states of the gate-level runs, and `make skew`, which has not been run on this revision. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls below its level at rest. Against `vocm` it is -38.0 mV at tt, inside the specification's 50 mV, but -74.5 mV at ss_cold and -84.8 mV at `sf`, -40 C, 1.62 V (`cm_error_mv` of `thd` and of `make skew`). Three attempts showed the case out of reach in this CMFB topology. Below about 85 C the stack from `quiet` to the OTA input is above 1e12 Ohm, so after a 100 mV common-mode step at the input the OTA input common mode is still 85.0 mV off the output's 2 ms later at tt (`cmstep`, review findings F2 and 19), and the datasheet asks for a `rst` pulse after such a step. THD at code 31 in the 26 dB setting was -54.4 dB at `sf`, 125 C and -53.5 dB at `fs`, 125 C, 1.62 V (`make skew`, previous revision), and -54.8 dB at ff, 125 C, 1.62 V (`signoff sim signoff/gistel.toml thd --corner ff_hot --at gain=1 --at code=31 --at vdd=1.62`); the row `thd_code31` holds code 31 in the 20 dB setting only. `doc/design_review.rst` lists every finding with the run that covers it, and `doc/failures.rst` every design failure with its cause and fix.
+
+The kit's skew libraries are run outside CI by `make skew` (`doc/skew.csv`), at 1.62 V with the register word also at 1.98 V, 30 mismatch samples for `op`. The table comes from the last run, on the revision before the calibration units, the comparator and the search logic were added, and `make skew` has not been run since (open list). It now also runs `thd` at code 31, the `comparator` bench over 30 samples and the whole-circuit search at 1.62 and 1.98 V:
 
 | figure | sf, -40 C | sf, 125 C | fs, -40 C | fs, 125 C | limit |
 | --- | --- | --- | --- | --- | --- |
@@ -180,14 +179,14 @@ Longer runs are make targets whose results are committed:
 | --- | --- | --- |
 | `make flow` | `trim_reg` through the stock OpenROAD flow on `sky130hd`, then OpenSTA at the slow and fast corners | printed violations and slacks |
 | `make model-sweeps` | THD of the Verilog-A model against amplitude and frequency at tt and ss_hot in both settings (13 min) | `doc/model_sweeps.csv`, `doc/thd_amplitude.png` |
-| `make skew` | `feed`, `op` (30 mismatch samples), `pseudores_swing`, `ac` and `thd` (both settings, and code 31) at the kit's `sf` and `fs` libraries, -40 and 125 C, 1.62 V, then the register word of `top` in both settings at 1.62 and 1.98 V, `comparator` over 30 samples and the whole-circuit search at 1.62 and 1.98 V, from a scratch configuration in `build/skew/` (about 35 min before the search was added, and about 20 CPU-minutes for each search run) | `doc/skew.csv` |
+| `make skew` | `feed`, `op` (30 mismatch samples), `pseudores_swing`, `ac` and `thd` (both settings, and code 31) at the kit's `sf` and `fs` libraries, -40 and 125 C, 1.62 V, then the register word of `top` in both settings at 1.62 and 1.98 V, `comparator` over 30 samples and the whole-circuit search at 1.62 and 1.98 V, from a scratch configuration in `build/skew/` (about 35 min before the search was added, and about 14 CPU-minutes for each of its eight search runs) | `doc/skew.csv` |
 | `make plots` | closed-loop response, bandwidth at every code for tt, ss and ff in both settings, input noise density | `doc/closed_loop.png`, `doc/bandwidth_code.png`, `doc/bandwidth_code.csv`, `doc/input_noise.png` |
 | `make rtbw` | fits the rise-time-bandwidth product | `gistel/rtbw.json` |
 | `make search-clock` | fits the search's delay product and `cal_clk` for each setting on the calibration path | `gistel/search.json` |
-| `make search-mismatch` | the whole-circuit search over 30 mismatch samples at tt, and in the 26 dB setting at the five corners | `doc/search_runs.csv` |
+| `make search-mismatch` | the whole-circuit search over 30 mismatch samples at tt, and in the 26 dB setting at the five corners and at 27 C, 1.8 V on the ss and ff processes | `doc/search_runs.csv` |
 | `make pictures` | renders the drawn blocks | `doc/ota_layout.png`, `doc/biasgen_layout.png` |
 | `python3 doc/datasheet.py` | the datasheet's tables from the last `signoff run` of each configuration | `doc/datasheet_tables.rst` |
 
 ## Trim
 
-`gistel/trim.py` is the production procedure. At 27 C and 1.8 V a 10 mV differential step is applied at each of the 32 codes, the 10 to 90 % rise time of the differential output is measured, and each rise time is converted to a bandwidth by a rise-time-bandwidth product. The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code, so each setting has its own code. Each setting's product (0.3492 at 20 dB, 0.3493 at 26 dB) is fitted at code 16 from the typical AC and step responses by `make rtbw`, which extracts `ota` and `biasgen` with `signoff extract` and writes `gistel/rtbw.json`, where the source of the fit is recorded.
+`gistel/trim.py` is the production procedure. At 27 C and 1.8 V a 10 mV differential step is applied at each of the 32 codes, the 10 to 90 % rise time of the differential output is measured, and each rise time is converted to a bandwidth by a rise-time-bandwidth product. The code whose estimate is nearest the setting's target (1.000 MHz at 20 dB, 0.500 MHz at 26 dB) is chosen, and a tie goes to the lower code, so each setting has its own code. Each setting's product (0.3491 in both settings) is fitted at code 16 from the typical AC and step responses by `make rtbw`, which extracts `ota` and `biasgen` with `signoff extract` and writes `gistel/rtbw.json`, where the source of the fit is recorded.
