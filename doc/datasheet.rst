@@ -502,7 +502,7 @@ The ``cal_clk`` frequency must be within 1 % of the table's, because the thresho
 
 Serial loads are ignored while ``cal`` is high, because the register then takes its clock from the search. ``sdo`` presents the searched code after a search, so the gain setting is changed by reading the word out during a write of the new gain bit with the searched code.
 
-.. list-table:: Whole-circuit search at 20 dB on this revision (``signoff sim signoff/gistel.toml search``, gate-level logic, extracted core)
+.. list-table:: Whole-circuit search at 20 dB on this revision (``signoff run signoff/gistel.toml`` in ``.ci/run``, gate-level logic, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -515,13 +515,40 @@ Serial loads are ignored while ``cal`` is high, because the register then takes 
      - 1.0066
      - 14.56
      - 14
+   * - ss, 27 C, 1.8 V
+     - 14
+     - 0.9985
+     - 14.56
+     - 14
    * - ff, 27 C, 1.8 V
      - 14
      - 1.0092
      - 14.56
      - 14
+   * - ss_cold
+     - 9
+     - 0.9954
+     - 14.56
+     -
+   * - ss_hot
+     - 23
+     - 0.9866
+     - 14.56
+     -
+   * - ff_cold
+     - 9
+     - 1.0244
+     - 16.64
+     -
+   * - ff_hot
+     - 22
+     - 1.0000
+     - 20.34
+     -
 
-With the code held, the same process corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.35 and +1.35 mV at ss_hot and -0.95 and +0.95 mV at ss_cold (``search_offset``), and the calibration step and comparator draw 1.4 nA at ss_hot with ``cal`` low (``cal_idle``). A whole-circuit search takes about 14 CPU-minutes a corner in simulation. Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
+The search times above 14.6 us at ff_cold and ff_hot are simulated counter states skipped by the gate-level cells (144 and 176 cycles), not the logic's sequence.
+
+With the code held, the same process corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.70 and +1.70 mV at the five corners (``search_offset``, ff_hot), and the calibration step and comparator draw at most 6.9 nA with ``cal`` low (``cal_idle``, ff_hot). A whole-circuit search takes about 14 CPU-minutes a corner in simulation. Over 30 mismatch samples at tt (``make search-mismatch``), 29 searches ended within 0.92 to 1.08 MHz (0.984 to 1.017 MHz), 27 on the production code of the same sample and two one code off, and one ended on code 6 at 0.805 MHz, whose cause has not been found. In the 26 dB setting the search ended on code 9 (0.4715 MHz) on ss at 27 C, 1.8 V, where the production procedure picks 11, and on code 6 at ss_cold (0.4913 MHz) and ff_cold (0.4986 MHz). The gate-level runs do not always simulate the designed 126 to 127 cycles, because the phase counter on the kit's cell netlists skips states in the simulator (the README's open list). Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
 
 Conditions for use
 ------------------

@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - At Vs = 100 mV a static error at the decision moves the threshold by 1.44 % of bandwidth per mV, and a search that stops on the last code on one side of the threshold loses up to a whole code. The plan's 5 mV example ends at 0.905 MHz, and zeroing the comparator on its own inputs leaves the amplifier's untrimmed output offset.
      - serious
      - The comparator is zeroed against the settled output with the plates on the ladder's midpoint before every decision, so its stored level holds the amplifier's output offset and its own. Half a code step is folded into the clock (``gistel/search.py``), so the search rounds to the nearest code. Vs is 200 mV (S12), which halves the sensitivity.
-     - Search bench on this revision (``signoff sim signoff/gistel.toml search``, gate-level logic, extracted core): code 14 and 1.0066 MHz at tt, code 14 and 0.9985 MHz on ss at 27 C and 1.8 V and code 13 and 0.9817 MHz on ff there, against production codes 14, 14 and 14. ``search_offset``: mean +- 3 sigma within -1.74 and +1.74 mV at the five corners. The search's rows are not in CI yet (open list). Open.
+     - ``signoff run signoff/gistel.toml`` in ``.ci/run`` on a clean clone of this revision (gate-level logic, extracted core): code 14 and 1.0066 MHz at tt, code 14 and 0.9985 MHz on ss and code 14 and 1.0092 MHz on ff at 27 C and 1.8 V, each the production procedure's code, and 0.9866 (ss_hot) to 1.0244 MHz (ff_cold) at the five corners. ``search_offset``: mean +- 3 sigma within -1.70 and +1.70 mV at ff_hot, the worst corner. Over 30 mismatch samples at tt one search missed (``make search-mismatch``, finding S4). Open, listed.
    * - S2
      - At 26 dB the pseudo-resistor's nonlinear current is 6 dB larger against the fixed 100 fF unit and the loop gain is halved, so THD at ``fs``, 125 C, 1.62 V would reach about -50.9 dB.
      - serious
@@ -186,12 +186,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - One whole-circuit search costs about 10 CPU-minutes, so 30 mismatch samples do not fit CI.
      - serious
      - CI runs one gate-level search at each corner, and at 27 C and 1.8 V on the tt, ss and ff processes. The residual decision offset over 30 samples comes from the block bench ``comparator`` (row ``search_offset``). The search over 30 samples at tt and the 26 dB search are ``make search-mismatch``, recorded in ``doc/search_runs.csv``.
-     - ``search_offset`` in CI, 30 samples at each of the five corners. ``make search-mismatch`` has not been run (open list). Open.
+     - ``search_offset`` in CI, 30 samples at each of the five corners. ``make search-mismatch`` on this revision: 29 of 30 samples at tt within 0.92 to 1.08 MHz (0.984 to 1.017 MHz), 27 on the production code and two one off, and sample 14 on code 6 at 0.805 MHz, whose cause has not been found. Open, listed.
    * - S5
      - The 50 % delay holds a fixed part (second pole, the zero, plate switches, logic) of about 5 % at 20 dB and 2 % at 26 dB, so one delay product makes the 26 dB clock about 3 % slow.
      - minor
      - Each setting has its own product, fitted on the calibration path itself at tt, 27 C, 1.8 V and code 16 from the strobe delay at which the decision turns (``make search-clock``, ``gistel/search.json``).
-     - ``make search-clock`` on this revision, with the plates at -Vs for 8 periods of the clock: product 0.1172 (flip at 110.45 ns, 1.061 MHz at code 16) and clock 8.653 MHz at 20 dB, product 0.1147 (198.9 ns, 0.577 MHz) and 4.428 MHz at 26 dB. The 26 dB search runs in ``make search-mismatch``. Open.
+     - ``make search-clock`` on this revision, with the plates at -Vs for 8 periods of the clock: product 0.1172 (flip at 110.45 ns, 1.061 MHz at code 16) and clock 8.653 MHz at 20 dB, product 0.1147 (198.9 ns, 0.577 MHz) and 4.428 MHz at 26 dB. In ``make search-mismatch`` the 26 dB search ended on code 9 (0.4715 MHz) on ss at 27 C, 1.8 V, where the production procedure picks 11, and on code 6 at ss_cold (0.4913 MHz) and ff_cold (0.4986 MHz). The runs at tt, ss_hot, ff_hot and on ff at 27 C, 1.8 V were stopped before ``cal_done`` and have no figures. Open, listed.
    * - F1
      - A full-swing 20 kHz tone at ``fs``, 125 C, 1.62 V pumps ``quiet`` up by 53.8 mV (``pseudores_swing``), past the 20 mV of ``quiet_shift``, and the loop hands the shift on to the OTA input common mode. The LVT reset switch from ``quiet`` to the output leaks on each positive output peak, where its gate is only 0.42 V above its source. Removing it on a copy brought the shift to -5.6 mV.
      - serious

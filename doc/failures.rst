@@ -224,4 +224,4 @@ The search bench is meant to take at most 10 CPU-minutes a corner. Three attempt
 Search counter over mismatch and at ss_cold
 -------------------------------------------
 
-With the diffusions in place, the counter still skips or repeats states in some gate-level runs. In ``make search-mismatch`` eight of the first eleven samples at tt took more than the 126 to 127 cycles from ``cal`` to ``cal_done`` (``cycles`` in ``doc/search_runs.csv``), and the 26 dB search at ss_cold took 35.7 us for 28.7. The logic alone at ss, -40 C, 1.62 V with the 26 dB clock made five wrong steps, most of them 3 to 1 where 4 was due. The saved nodes show the mechanism: the first time step after the ``cal_clk`` breakpoint was 0.44 ns long, and at its end two counter outputs had already fallen from 1.62 V to 0.1 V while the clock pin was still at 0.71 V, short of the clock buffer's threshold, so the flip-flops were solved as switched inside one step, and one of them came back. Three remedies were run on the logic alone. ``chgtol`` at 1e-16 with ``reltol`` at 1e-3, so that the step control sees the charge of femtofarad nodes, left six wrong steps at that corner. A 1 fF wiring capacitor on every net inside each cell left one wrong step there and none over one mismatch sample at tt, where the diffusions alone left one. ``reltol`` at 1e-5 counted every state at ff, 27 C, 1.8 V and took 2.35 times the time points of 1e-4 there. None of them is in the product netlist yet. In every search run so far the code stayed within one of the production procedure's, but the sequence that those runs simulated is not always the designed one. The case stays on the open list, and the next step is the kit's cells extracted with their own parasitics in place of the schematic netlists.
+With the diffusions in place, the counter still skips or repeats states in some gate-level runs. In ``make search-mismatch`` 24 of the 30 samples at tt took other than the 126 to 127 cycles from ``cal`` to ``cal_done`` (124 to 174, ``cycles`` in ``doc/search_runs.csv``), and the 26 dB search at ss_cold took 35.7 us for 28.7. The logic alone at ss, -40 C, 1.62 V with the 26 dB clock made five wrong steps, most of them 3 to 1 where 4 was due. The saved nodes show the mechanism: the first time step after the ``cal_clk`` breakpoint was 0.44 ns long, and at its end two counter outputs had already fallen from 1.62 V to 0.1 V while the clock pin was still at 0.71 V, short of the clock buffer's threshold, so the flip-flops were solved as switched inside one step, and one of them came back. Three remedies were run on the logic alone. ``chgtol`` at 1e-16 with ``reltol`` at 1e-3, so that the step control sees the charge of femtofarad nodes, left six wrong steps at that corner. A 1 fF wiring capacitor on every net inside each cell left one wrong step there and none over one mismatch sample at tt, where the diffusions alone left one. ``reltol`` at 1e-5 counted every state at ff, 27 C, 1.8 V and took 2.35 times the time points of 1e-4 there. None of them is in the product netlist yet. In 29 of those 30 samples the code stayed within one of the production procedure's, but the sequence that the runs simulated is not always the designed one, and whether the miss of sample 14 comes from it has not been found. The case stays on the open list, and the next step is the kit's cells extracted with their own parasitics in place of the schematic netlists.

@@ -124,7 +124,7 @@ def main(argv=None):
                 row = {"corner": where, "setting": "26dB" if gain else "20dB", "sample": label}
                 if figures is None:
                     # a run that failed stays in the record as a failure
-                    row.update({name: "" for name in FIGURES + OPTIONAL}, cycles="", result="failed" if returncode is None else f"failed, exit code {returncode}")
+                    row.update({name: "" for name in FIGURES + OPTIONAL}, cycles="", result="no figures in its log" if returncode is None else f"failed, exit code {returncode}")
                 else:
                     row.update({name: f"{figures[name]:g}" if name in figures else "" for name in FIGURES + OPTIONAL},
                                cycles=f"{figures['search_us'] * 1e-6 / periods[gain]:.1f}", result=verdict(gain, figures))

@@ -105,8 +105,12 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 | model against transistors, trimmed bandwidth | model | at most 10 % | model, extracted core | 0.39 % | 0.40 % (ss_cold) |
 | model against transistors, THD at 0.8 Vpp, 20 kHz (project row) | model | at most 3 dB | model, extracted core | 0.12 dB | 1.66 dB (ss_hot) |
 | recovery after an input overload, from a 10 us `rst` pulse (project row) | overload | at most 1000 us | extracted core | 0.45 us | 4.85 us (ss_cold) |
-| residual decision offset of comparator and amplifier, mean +/- 3 sigma of 30 samples (project row) | comparator | within +/- 2.5 mV | extracted core | -1.13 to +1.22 mV | -1.74 to +1.74 mV (ff_hot) |
+| residual decision offset of comparator and amplifier, mean +/- 3 sigma of 30 samples (project row) | comparator | within +/- 2.5 mV | extracted core | -1.05 to +1.15 mV | -1.70 to +1.70 mV (ff_hot) |
 | calstep and comparator current with `cal` low (project row) | comparator | at most 100 nA | extracted core | 0.10 nA | 6.9 nA (ff_hot) |
+| bandwidth after an on-chip search at 27 C, 1.8 V (project rows) | search | 0.92 to 1.08 MHz | extracted core, gate-level logic | 1.0066 MHz (code 14) | 0.9985 MHz (ss, code 14), 1.0092 MHz (ff, code 14) |
+| bandwidth after a search at the corner's own temperature and supply (project row) | search | 0.92 to 1.08 MHz | extracted core, gate-level logic | 1.0066 MHz | 0.9866 MHz (ss_hot), 1.0244 MHz (ff_cold) |
+| searched code against the production code at 27 C, 1.8 V (project rows) | search | within 1 | extracted core, gate-level logic | 0 | 0 (ss and ff) |
+| time from `cal` to `cal_done` (project row) | search | at most 100 us | extracted core, gate-level logic | 14.56 us | 20.34 us (ff_hot, 176 cycles simulated) |
 | pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | schematic | 495 Gohm | 4.12 Gohm (ss_hot) |
 | quiet node shift under a full-swing tone (project row) | pseudores_swing | at most 20 mV | schematic | 4.6 mV | 12.2 mV (ss_hot) |
 | trim register and search against their reference model | logic | 0 | RTL, Icarus | 0 of 27853 checks, 39 searches | |
@@ -128,14 +132,27 @@ The whole-circuit search (`search` bench: supply ramp, `rst` released, `cal` rai
 
 | corner | code | bandwidth | search time | cycles | production code at 27 C, 1.8 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 14 | 1.0066 MHz | 14.56 us | 126.0 | 14 |
-| ff, 27 C, 1.8 V | 14 | 1.0092 MHz | 14.56 us | 126.0 | 14 |
+| tt | 14 | 1.0066 MHz | 14.56 us | 126 | 14 |
+| ss, 27 C, 1.8 V | 14 | 0.9985 MHz | 14.56 us | 126 | 14 |
+| ff, 27 C, 1.8 V | 14 | 1.0092 MHz | 14.56 us | 126 | 14 |
+| ss_cold | 9 | 0.9954 MHz | 14.56 us | 126 | |
+| ss_hot | 23 | 0.9866 MHz | 14.56 us | 126 | |
+| ff_cold | 9 | 1.0244 MHz | 16.64 us | 144 | |
+| ff_hot | 22 | 1.0000 MHz | 20.34 us | 176 | |
 
-(`signoff sim signoff/gistel.toml search` at tt and on ff_hot with `--at temp=27 --at vdd=1.8`, this revision.)
+(`signoff run signoff/gistel.toml` in `.ci/run` on a clean clone.)
 
 With the code held the same corners span 0.798 to 1.186 MHz. A run takes about 14 CPU-minutes, against the 10 aimed at (open list). In the gate-level runs the search's counter on the kit's cell netlists can skip or repeat states, so a run can simulate more than the 126 to 127 cycles that the logic takes (`cycles`), although the code has stayed within one of the production procedure's in every run (open list, and `doc/failures.rst`). 
 
-`make search-mismatch` runs the search over 30 mismatch samples at tt and in the 26 dB setting. Its record, `doc/search_runs.csv`, is not yet complete on this revision.
+`make search-mismatch` on this revision (`doc/search_runs.csv`, every run with its result): over 30 mismatch samples at tt, 29 searches ended within 0.92 to 1.08 MHz (0.984 to 1.017 MHz, codes 12 to 17), 27 on the production procedure's code for the same sample and two one code off. Sample 14 ended on code 6 at 0.805 MHz, where the procedure picks 13, a miss whose cause has not been found (open list). The searches took 14.3 to 20.1 us, and only 6 of the 30 ran the designed 126 to 127 cycles. The 26 dB search with its own clock:
+
+| corner | code | bandwidth | search time | cycles | production code at 27 C, 1.8 V | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss, 27 C, 1.8 V | 9 | 0.4715 MHz | 31.39 us | 139 | 11 | code two off, a miss |
+| ss_cold | 6 | 0.4913 MHz | 35.69 us | 158 | | met |
+| ff_cold | 6 | 0.4986 MHz | 28.46 us | 126 | | met |
+
+The 26 dB runs at tt, ss_hot, ff_hot and on ff at 27 C, 1.8 V were stopped by hand before `cal_done` to free the machine for CI, after 19 to 21 CPU-minutes each and 36 at ff_hot, so they have no figures (`doc/search_runs.csv`, open list).
 
 The open list, `signoff/pending`, holds two findings of the design reviews that no row judges, the search bench's CPU time, the skipped counter states of the gate-level runs, and `make skew`, which has not been run on this revision. Under a full-swing tone the CMFB pairs leave their linear range at the peaks, and the output common mode falls below its level at rest. Against `vocm` it is -38.0 mV at tt, inside the specification's 50 mV, but -74.5 mV at ss_cold and -84.8 mV at `sf`, -40 C, 1.62 V (`cm_error_mv` of `thd` and of `make skew`). Three attempts showed the case out of reach in this CMFB topology. Below about 85 C the stack from `quiet` to the OTA input is above 1e12 Ohm, so after a 100 mV common-mode step at the input the OTA input common mode is still 85.0 mV off the output's 2 ms later at tt (`cmstep`, review findings F2 and 19), and the datasheet asks for a `rst` pulse after such a step. THD at code 31 in the 26 dB setting was -54.4 dB at `sf`, 125 C and -53.5 dB at `fs`, 125 C, 1.62 V (`make skew`, previous revision), and -54.8 dB at ff, 125 C, 1.62 V (`signoff sim signoff/gistel.toml thd --corner ff_hot --at gain=1 --at code=31 --at vdd=1.62`); the row `thd_code31` holds code 31 in the 20 dB setting only. `doc/design_review.rst` lists every finding with the run that covers it, and `doc/failures.rst` every design failure with its cause and fix.
 
