@@ -286,4 +286,4 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - One period from the ``plate_dir`` edge to the ``strobe`` edge sets the threshold, so 1 ns of skew between them moves the searched bandwidth by 0.9 %.
      - minor
      - Both are ``dfrtp_1`` flip-flops on the same clock net. The flow bench prints their clock-to-output delays.
-     - ``flow``: plate_dir and strobe 3.370 and 3.371 ns at the slow corner, 1.040 and 1.041 ns at the fast corner, 0.002 ns apart (routed netlist). In the SPICE netlist the two flip-flops drive different loads. Met.
+     - ``flow`` in the clean-clone CI run of this revision: plate_dir and strobe 3.330 and 3.347 ns at the slow corner, 1.029 and 1.033 ns at the fast corner, 0.017 ns apart (routed netlist), 0.015 % of the 20 dB period. In the SPICE netlist the two flip-flops drive different loads. Met.

@@ -113,10 +113,10 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 | time from `cal` to `cal_done` (project row) | search | at most 100 us | extracted core, gate-level logic | 14.56 us | 20.34 us (ff_hot, 176 cycles simulated) |
 | pseudo-resistor, small signal (project row) | pseudores | at least 0.8 Gohm | schematic | 495 Gohm | 4.12 Gohm (ss_hot) |
 | quiet node shift under a full-swing tone (project row) | pseudores_swing | at most 20 mV | schematic | 4.6 mV | 12.2 mV (ss_hot) |
-| trim register and search against their reference model | logic | 0 | RTL, Icarus | 0 of 27853 checks, 39 searches | |
+| trim register and search against their reference model | logic | 0 | RTL, Icarus | 0 of 24781 checks, 39 searches | |
 | unknown outputs after reset | logic | 0 | RTL, Icarus | 0 | |
 | routing, DRC and antenna violations | flow | 0 | routed `trim_reg` | 0 | |
-| setup slack, ss -40 C 1.60 V, 5 % derate | flow | at least 0 | routed `trim_reg` | 18.4 ns | |
+| setup slack, ss -40 C 1.60 V, 5 % derate | flow | at least 0 | routed `trim_reg` | 18.2 ns | |
 | hold slack, ff -40 C 1.95 V, 5 % derate | flow | at least 0 | routed `trim_reg` | 0.12 ns | |
 | OTA open-loop gain, outputs at 1.0 V (core row) | ota_open | at least 70 dB | extracted | 73.3 dB | 71.0 dB (ss_hot) |
 | OTA open-loop gain, outputs 0.4 V apart (core stretch row) | ota_open | at least 70 dB | extracted | 72.4 dB | 63.0 dB (ss_hot) |
