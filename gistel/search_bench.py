@@ -118,9 +118,9 @@ def run_search(includes, root, folder, gain, period):
 def production_code(includes, folder, gain, searched, product):
     """The code that the production procedure picks, from the step responses of codes round the searched one.
 
-    The window widens until its best code lies inside it. The bandwidth rises with the code (the trim
-    bench's code table), so the error against the target falls and then rises along the codes, and the
-    best code of such a window is the procedure's best over all 32.
+    The window widens until its best code lies inside it. Where the bandwidth rises with the code, the
+    error against the target falls and then rises along the codes, so the best code of such a window is
+    the procedure's best over all 32. The rise is checked inside the window.
     """
     rises = {}
     low, high = searched, searched
@@ -128,6 +128,12 @@ def production_code(includes, folder, gain, searched, product):
         low, high = max(trim.CODES.start, low - WINDOW), min(trim.CODES.stop - 1, high + WINDOW)
         missing = [code for code in range(low, high + 1) if code not in rises]
         rises.update(trim_bench.rise_times(includes, missing, folder, gain))
+        # a rise time that does not fall with the code voids the window, and every code is stepped
+        ordered = [rises[code] for code in sorted(rises)]
+        if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+            missing = [code for code in trim.CODES if code not in rises]
+            rises.update(trim_bench.rise_times(includes, missing, folder, gain) if missing else [])
+            return trim.choose_code_from_rise(sorted(rises.items()), product, trim_bench.target_hz(gain))
         code = trim.choose_code_from_rise(sorted(rises.items()), product, trim_bench.target_hz(gain))
         if (code > low or low == trim.CODES.start) and (code < high or high == trim.CODES.stop - 1):
             return code

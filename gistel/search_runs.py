@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,7 +24,8 @@ CODE_LIMIT = 1
 # Temperature and supply are always given, because signoff sim otherwise adds a run for each set of
 # conditions that the configuration's search rows name.
 TRIM = (27, 1.8)
-CONDITIONS = {"tt": TRIM, "ss_cold": (-40, 1.62), "ss_hot": (125, 1.62), "ff_cold": (-40, 1.98), "ff_hot": (125, 1.98)}
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "gistel.limits.toml"
+CONDITIONS = {corner["name"]: (corner["temp"], corner["vdd"]) for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 RUNS = [
     ("tt", 0, CONDITIONS["tt"], SAMPLES),
     ("tt", 1, CONDITIONS["tt"], 0),

@@ -63,3 +63,13 @@ def test_window_keeps_the_lower_code_of_a_tie(stepped):
     bandwidths[9] = 0.98e6
     stepped(bandwidths)
     assert search_bench.production_code([], None, 0, 10, PRODUCT) == full_choice(bandwidths) == 9
+
+
+def test_a_window_that_is_not_monotonic_takes_every_code(stepped):
+    bandwidths = [0.70e6 * 1.028 ** code for code in trim.CODES]
+    # a dip inside the window, and the true best code far from the searched one
+    bandwidths[12] = bandwidths[14] * 1.01
+    bandwidths[25] = 1.0e6
+    asked = stepped(bandwidths)
+    assert search_bench.production_code([], None, 0, 13, PRODUCT) == full_choice(bandwidths)
+    assert sorted(code for codes in asked for code in codes) == list(trim.CODES)

@@ -142,7 +142,7 @@ The whole-circuit search (`search` bench: supply ramp, `rst` released, `cal` rai
 
 (`signoff run signoff/gistel.toml` in `.ci/run` on a clean clone.)
 
-With the code held the same corners span 0.798 to 1.186 MHz. A run takes about 14 CPU-minutes, against the 10 aimed at (open list). In the gate-level runs the search's counter on the kit's cell netlists can skip or repeat states, so a run can simulate more than the 126 to 127 cycles that the logic takes (`cycles`), although the code has stayed within one of the production procedure's in every run (open list, and `doc/failures.rst`). 
+With the code held the same corners span 0.798 to 1.186 MHz. The clock was fitted on the nominal tt part at code 16, so at tt the row checks the chain of ladder, comparator and logic more than the fit, while the other corners and the mismatch samples do not share it. A run takes about 14 CPU-minutes, against the 10 aimed at (open list). In the gate-level runs the search's counter on the kit's cell netlists can skip or repeat states, so a run can simulate more than the 126 to 127 cycles that the logic takes (`cycles`), although the code has stayed within one of the production procedure's in every run (open list, and `doc/failures.rst`). 
 
 `make search-mismatch` on this revision (`doc/search_runs.csv`, every run with its result): over 30 mismatch samples at tt, 29 searches ended within 0.92 to 1.08 MHz (0.984 to 1.017 MHz, codes 12 to 17), 27 on the production procedure's code for the same sample and two one code off. Sample 14 ended on code 6 at 0.805 MHz, where the procedure picks 13, a miss whose cause has not been found (open list). The searches took 14.3 to 20.1 us, and only 6 of the 30 ran the designed 126 to 127 cycles. The 26 dB search with its own clock:
 
