@@ -106,7 +106,7 @@ Ports
    * - ``rst``
      - input
      - CMOS, active high
-     - ties each OTA input to its output, held by the chip's power-on reset
+     - ties each OTA input to its output, held by the chip's power-on reset until 20 us after the supply, ``iref`` and ``vocm`` are all at their levels
    * - ``cal_on``, ``plate_on``, ``plate_dir``, ``zero``, ``strobe``
      - input
      - CMOS
@@ -182,10 +182,10 @@ Operating conditions
      -
    * - ``iref``
      - 10 uA
-     - from a reference referred to ``vdd``
+     - from a reference referred to ``vdd``, present at least 20 us before ``rst`` is released (Conditions for use)
    * - ``vocm``
      - 1.0 V
-     -
+     - present at least 20 us before ``rst`` is released (Conditions for use)
    * - Load on each output
      - 1 pF
      - wiring and next stage included; see Conditions for use
@@ -548,14 +548,16 @@ Serial loads are ignored while ``cal`` is high, because the register then takes 
 
 The search times above 14.6 us at ff_cold and ff_hot are simulated counter states skipped by the gate-level cells (144 and 176 cycles), not the logic's sequence.
 
-With the code held, the same process corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.70 and +1.70 mV at the five corners (``search_offset``, ff_hot), and the calibration step and comparator draw at most 6.9 nA with ``cal`` low (``cal_idle``, ff_hot). A whole-circuit search takes about 14 CPU-minutes a corner in simulation. Over 30 mismatch samples at tt (``make search-mismatch``), 29 searches ended within 0.92 to 1.08 MHz (0.984 to 1.017 MHz), 27 on the production code of the same sample and two one code off, and one ended on code 6 at 0.805 MHz, whose cause has not been found. In the 26 dB setting the search ended on code 9 (0.4715 MHz) on ss at 27 C, 1.8 V, where the production procedure picks 11, and on code 6 at ss_cold (0.4913 MHz) and ff_cold (0.4986 MHz). The gate-level runs do not always simulate the designed 126 to 127 cycles, because the phase counter on the kit's cell netlists skips states in the simulator (the README's open list). Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
+With the code held, the same process corners span 0.798 to 1.186 MHz. The residual decision offset of comparator and amplifier, mean +/- 3 sigma over 30 samples, lies within -1.70 and +1.70 mV at the five corners (``search_offset``, ff_hot), and the calibration step and comparator draw at most 6.9 nA with ``cal`` low (``cal_idle``, ff_hot). The supply-current row (``idd``) holds outside a search: during a search the ladder and the comparator's preamplifiers draw from ``vdd`` in addition, for the length of the search, and that current is not characterised. A whole-circuit search takes about 14 CPU-minutes a corner in simulation. Over 30 mismatch samples at tt (``make search-mismatch``), 29 searches ended within 0.92 to 1.08 MHz (0.984 to 1.017 MHz), 27 on the production code of the same sample and two one code off, and one ended on code 6 at 0.805 MHz, whose cause has not been found. In the 26 dB setting the search ended on code 9 (0.4715 MHz) on ss at 27 C, 1.8 V, where the production procedure picks 11, and on code 6 at ss_cold (0.4913 MHz) and ff_cold (0.4986 MHz). The gate-level runs do not always simulate the designed 126 to 127 cycles, because the phase counter on the kit's cell netlists skips states in the simulator (the README's open list). Decision noise is not simulated, because ngspice's devices are silent in transient. From the noise budget it is about 0.36 % of bandwidth rms per decision at tt, against a code step of 2.8 %.
 
 Conditions for use
 ------------------
 
 Each output must be loaded with 1 pF, wiring and next stage included. The trim range covers process and this load. A lighter load raises the bandwidth of every code and the crossover of the common-mode loop, so a lighter next stage must be made up with added capacitance.
 
-``rst`` must be held high from the start of the supply ramp until at least 20 us after it ends, as a power-on reset does, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 495 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
+``rst`` must be held high from the start of the supply ramp until at least 20 us after the supply, ``iref`` and ``vocm`` have all reached their operating levels, and the input must be at rest when ``rst`` is released. While ``rst`` is high each input capacitor charges to the input of that moment, so a release under signal leaves an output offset of ten times the input's deviation, which decays only with the pseudo-resistance and Cf (about 0.1 s at tt, from the 495 Gohm that ``signoff sim signoff/gistel.toml pseudores --corner tt`` gives, and far longer when cold).
+
+A power-on reset that follows the supply alone is not enough where the bias reference or the buffer that drives ``vocm`` settles later (review finding 20). ``rst`` ties each OTA input to its output, and without bias or without ``vocm`` that level is not the operating one. Each input capacitor keeps the level of the release, and once the bias or ``vocm`` arrives only the pseudo-resistors move the OTA inputs back, over seconds at 27 C and below (see the common-mode step below). A release before ``iref`` is present therefore leaves the amplifier without gain, and a release before ``vocm`` is present leaves its common modes far off, until ``rst`` is pulsed again with both present and the input at rest, as after an overload. Every bench of the project holds ``iref`` and ``vocm`` at their levels from time zero, so none simulates this order.
 
 An input overload that pulls both inputs toward a rail turns the input pair off, and the pseudo-resistors alone take more than a millisecond to restore it (review finding Q5). A ``rst`` pulse of 10 us with the input at rest recovers the amplifier, which the ``overload_recovery`` row holds.
 

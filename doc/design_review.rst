@@ -232,6 +232,11 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - None in this release. The case stays on the open list as ``stack_cold_common_mode``. A stack whose resistance is set by a reference, like the feed, would hold the corner over temperature and is planned for the next release.
      - ``cmstep``, OTA input against output common mode 0.1, 1 and 2 ms after the step: tt 85.1, 85.1 and 85.0 mV, tt at -40 C 84.8, 84.7 and 84.6 mV, ss_cold 86.0, 86.0 and 85.9 mV, ff_cold 83.4, 83.3 and 83.2 mV, ss_hot 69.3, 58.9 and 49.8 mV, ff_hot 75.8, 62.1 and 51.0 mV. Open, listed.
+   * - 20
+     - Releasing ``rst`` before ``iref`` or ``vocm`` leaves no gain or far-off common modes until ``rst`` is pulsed again.
+     - serious
+     - None in the circuit; the datasheet requires ``rst`` until 20 us after supply, ``iref`` and ``vocm``.
+     - No bench; not run.
    * - S6
      - The sketched NMOS zero switches at a 0.9 V reference do not settle the latch inputs at ss, -40 C, 1.62 V: after a bit that ended at +Vs they leave -160 mV after 32 cycles, the comparator then compares against about +60 mV at the output, every bit is kept and the search ends on code 31.
      - fatal

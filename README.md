@@ -57,7 +57,7 @@ The pictures are made from the GDS by `layout/render.py` (`make pictures`) and c
 | `iref` | input | 10 uA into the pin | bias reference, sunk by an NMOS diode to `vss` |
 | `trim4` to `trim0` | input | CMOS | bandwidth code, `trim4` the MSB, driven by `trim_reg` |
 | `gain` | input | CMOS | 0 for 20 dB, 1 for 26 dB, driven by `trim_reg` |
-| `rst` | input | CMOS, active high | ties each OTA input to its output, held by the power-on reset; aborts a search |
+| `rst` | input | CMOS, active high | ties each OTA input to its output, held by the power-on reset until 20 us after the supply, `iref` and `vocm` are all at their levels; aborts a search |
 | `cal_on`, `plate_on`, `plate_dir`, `zero`, `strobe` | input | CMOS | search controls, driven by `trim_reg`, all low outside a search |
 | `decision` | output | CMOS | comparator decision, to `trim_reg` |
 | `cal`, `cal_clk` | input of `trim_reg` | CMOS | a rising edge of `cal` starts a search clocked by `cal_clk` (8.653 MHz at 20 dB, 4.428 MHz at 26 dB) |
@@ -87,7 +87,7 @@ The figures below come from `signoff run signoff/gistel.toml` on this revision, 
 | output common-mode error, 30 mismatch samples | op | at most 50 mV | extracted core | 27.2 mV | |
 | output offset, sigma of 30 samples (project row) | op | at most 7 mV | extracted core | 1.14 mV | 3.02 mV (ss_hot) |
 | OTA input against output common mode (project row) | op | at most 50 mV | extracted core | 0.46 mV | 16.6 mV (ss_hot) |
-| supply current at code 31 | op | at most 120 uA | extracted core | 70.6 uA | |
+| supply current at code 31, outside a search | op | at most 120 uA | extracted core | 70.6 uA | |
 | output offset, 3 sigma of 30 samples | op | reported | extracted core | 3.6 mV | |
 | trimmed bandwidth at 27 C, 1.8 V | trim | 0.92 to 1.08 MHz | extracted core | 1.007 MHz (code 14) | 0.999 MHz (ss, code 14), 1.009 MHz (ff, code 14) |
 | the same in the 26 dB setting, aimed at 0.50 MHz (project row) | trim | 0.46 to 0.54 MHz | extracted core | 0.502 MHz (code 11) | 0.499 MHz (ff, code 11) |
